@@ -1,0 +1,1 @@
+"""atrpga: measurement, model and sizing code."""

@@ -1,0 +1,250 @@
+"""Bench post-processing: reads a run's raw files and prints its figures."""
+
+import argparse
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from atrpga import measure
+from atrpga.raw import read
+
+CODES = range(15)
+FUNCTION_DWELL = 2e-6
+IDD_DWELL = 1e-6
+SETTLE_STEP = 3e-6
+TONE_HZ = 1e6
+FUNCTION_TONE = 0.030
+HD3_WINDOW = (3e-6, 7e-6)
+NOISE_HZ = 1e6
+NOISE_BAND = 0.02e6
+YIELD_OFFSET_MV = 8.0
+YIELD_CM_MV = 40.0
+
+
+def figure(name, value, unit=""):
+    print(f"{name} = {value:.6g}" + (f"  ({unit})" if unit else ""), flush=True)
+
+
+def differential(traces):
+    return traces["v(outp)"] - traces["v(outn)"]
+
+
+def common_mode(traces):
+    return 0.5 * (traces["v(outp)"] + traces["v(outn)"])
+
+
+def supply():
+    value = os.environ.get("SIGNOFF_VDD")
+    if value is None:
+        raise SystemExit("SIGNOFF_VDD is not set")
+    return float(value)
+
+
+def code_gains(folder, prefix, at_hz=None):
+    gains, bandwidths = [], []
+    for code in CODES:
+        traces = read(folder / f"{prefix}_c{code}.raw", ["frequency", "v(outp)", "v(outn)"])
+        response = differential(traces)
+        frequency = traces["frequency"]
+        if at_hz is None:
+            bandwidths.append(measure.bandwidth_3db(frequency, response))
+        else:
+            gains.append(float(measure.magnitude_db(response)[np.argmin(abs(frequency - at_hz))]))
+    return gains if at_hz is not None else bandwidths
+
+
+def parse_show(path):
+    """Device columns of ngspice's 'show m : id vds vdsat' table."""
+    devices, values = [], {}
+    for line in Path(path).read_text().splitlines():
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0] == "device":
+            devices += fields[1:]
+        elif fields[0] in ("id", "vds", "vdsat"):
+            values.setdefault(fields[0], []).extend(float(value) for value in fields[1:])
+    if not devices or any(len(values.get(key, [])) != len(devices) for key in ("id", "vds", "vdsat")):
+        raise SystemExit(f"{path}: unreadable device table")
+    return [(name, values["id"][index], values["vds"][index], values["vdsat"][index])
+            for index, name in enumerate(devices)]
+
+
+def gain(folder):
+    gains = code_gains(folder, "gain", at_hz=100e3)
+    for code, value in zip(CODES, gains):
+        figure(f"gain_db_c{code:02d}", value, "dB")
+    errors = measure.step_errors_db(gains)
+    for code, value in zip(range(1, 15), errors):
+        figure(f"step_err_db_c{code:02d}", value, "dB")
+    figure("step_err_db", abs(measure.worst(errors)), "dB")
+
+    # OTA headroom at +16 dB; devices carrying under 100 nA are enable switches
+    rows = [row for row in parse_show(folder / "headroom.txt")
+            if re.search(r"\.xota[cf]\.", row[0]) and abs(row[1]) > 100e-9]
+    if not rows:
+        raise SystemExit("no OTA devices in the headroom table")
+    margins = []
+    for name, _, vds, vdsat in rows:
+        margin = abs(vds) - abs(vdsat)
+        margins.append(margin)
+        print(f"headroom {name}: VDS {abs(vds) * 1e3:.0f} mV, VDSAT {abs(vdsat) * 1e3:.0f} mV, "
+              f"margin {margin * 1e3:.0f} mV", flush=True)
+    figure("headroom_min_mv", min(margins) * 1e3, "mV")
+
+
+def bw(folder):
+    bandwidths = np.array(code_gains(folder, "bw")) / 1e6
+    for code, value in zip(CODES, bandwidths):
+        figure(f"bw_mhz_c{code:02d}", value, "MHz")
+    figure("bw_min_mhz", bandwidths.min(), "MHz")
+    figure("bw_ratio", bandwidths.max() / bandwidths.min())
+
+
+def function(folder):
+    traces = read(folder / "function.raw", ["time", "v(outp)", "v(outn)"])
+    output = differential(traces)
+    gains = []
+    for code in CODES:
+        start = code * FUNCTION_DWELL + FUNCTION_DWELL / 2
+        amplitude = measure.tone(traces["time"], output, TONE_HZ, start, start + FUNCTION_DWELL / 2)[0]
+        gains.append(20 * np.log10(amplitude / FUNCTION_TONE))
+        figure(f"gain_db_c{code:02d}", gains[-1], "dB")
+    errors = measure.gain_errors_db(CODES, gains)
+    figure("gain_err_db", abs(measure.worst(errors)), "dB")
+
+
+def settle(folder):
+    traces = read(folder / "settle.raw", ["time", "v(outp)", "v(outn)", "v(xdut.pg)"])
+    time = traces["time"]
+    figure("settle_us", measure.settling_time(time, differential(traces), SETTLE_STEP) * 1e6, "us")
+    figure("cm_excursion_mv", abs(measure.excursion(time, common_mode(traces), SETTLE_STEP)) * 1e3, "mV")
+    figure("pg_excursion_mv", abs(measure.excursion(time, traces["v(xdut.pg)"], SETTLE_STEP)) * 1e3, "mV")
+
+
+def lvyield(folder):
+    idle = read(folder / "lvyield.raw", ["time", "v(outp)", "v(outn)"])
+    small_signal = read(folder / "lvyield_ac.raw", ["frequency", "v(outp)", "v(outn)"])
+    gain_linear = float(np.abs(differential(small_signal))[0])
+    output = measure.final_value(idle["time"], differential(idle), window=0.1)
+    offset_mv = output / gain_linear * 1e3
+    cm_error_mv = (measure.final_value(idle["time"], common_mode(idle), window=0.1) - supply() / 2) * 1e3
+    figure("gain_db", 20 * np.log10(gain_linear), "dB")
+    figure("offset_mv", offset_mv, "mV")
+    figure("cm_error_mv", cm_error_mv, "mV")
+    figure("ok", float(abs(offset_mv) <= YIELD_OFFSET_MV and abs(cm_error_mv) <= YIELD_CM_MV))
+
+
+NOISE_GROUPS = [
+    ("source", r"^rsrc"),
+    ("x1_sinks", r"xdut\.xotac\.xsink"),
+    ("ota_c", r"xdut\.xotac\."),
+    ("ra", r"xdut\.xrnetc\.xra"),
+    ("rfb1", r"xdut\.xrnetc\.xrfb"),
+    ("rnet_c_other", r"xdut\.xrnetc\."),
+    ("x2_sinks", r"xdut\.xotaf\.xsink"),
+    ("ota_f", r"xdut\.xotaf\."),
+    ("rnet_f", r"xdut\.xrnetf\."),
+    ("banks", r"xdut\.xbank[cf]\."),
+    ("references", r"xdut\.x(rtoi|vref)\."),
+]
+
+
+def noise(folder):
+    spectrum = read(folder / "noise_spectrum.raw", ["frequency", "inoise_spectrum"])
+    density = np.interp(np.log10(NOISE_HZ), np.log10(spectrum["frequency"]),
+                        np.abs(spectrum["inoise_spectrum"]))
+    figure("vn_nv", density * 1e9, "nV/rtHz")
+
+    # group the input-referred contributions of the 1 MHz band by block
+    band = read(folder / "noise_band.raw")
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
+    groups["stage_2"] = 0.0
+    groups["other"] = 0.0
+    total = 0.0
+    for name, value in band.items():
+        if not name.startswith("inoise_total") or name == "inoise_total":
+            continue
+        device = name[len("inoise_total"):].lstrip("._")
+        if re.search(r"(_thermal|_1overf|\.1overf|\.id|\.ig[bds]|\.rb\w\w|\.r[dsg])$", device):
+            continue
+        power = float(np.abs(value[0])) ** 2 / NOISE_BAND
+        total += power
+        for group, pattern in NOISE_GROUPS:
+            if re.search(pattern, device):
+                groups[group] += power
+                break
+        else:
+            groups["other"] += power
+    groups["stage_2"] = groups["x2_sinks"] + groups["ota_f"] + groups["rnet_f"]
+    for group, power in groups.items():
+        figure(f"noise_{group}_nv", np.sqrt(power) * 1e9, "nV/rtHz")
+    figure("noise_sum_nv", np.sqrt(total) * 1e9, "nV/rtHz")
+
+
+def idd(folder):
+    traces = read(folder / "idd.raw", ["time", "i(vdd)"])
+    time, current = traces["time"], -traces["i(vdd)"]
+    currents = []
+    for code in CODES:
+        window = (time >= (code + 0.5) * IDD_DWELL) & (time < (code + 1) * IDD_DWELL)
+        currents.append(float(np.mean(current[window])) * 1e3)
+        figure(f"idd_ma_c{code:02d}", currents[-1], "mA")
+    figure("idd_ma", max(currents), "mA")
+
+
+STARTUP_NODES = ["v(xdut.vcmi)", "v(xdut.vcmo)", "v(xdut.pg)", "v(xdut.x1p)", "v(xdut.x1n)",
+                 "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(outp)", "v(outn)"]
+RAMP_END = 10e-6
+ENABLE_RISE = 40e-6
+ENABLE_FALL = 30e-6
+
+
+def startup(folder):
+    traces = read(folder / "startup.raw", ["time"] + STARTUP_NODES)
+    time = traces["time"]
+    band = 0.01 * supply()
+    worst = 0.0
+    for start, stop, event in ((RAMP_END, ENABLE_FALL, "ramp"), (ENABLE_RISE, time[-1], "enable")):
+        window = (time >= start) & (time <= stop)
+        for node in STARTUP_NODES:
+            signal = traces[node][window]
+            final = measure.final_value(time[window], signal, window=0.1)
+            outside = np.nonzero(np.abs(signal - final) > band)[0]
+            settled = 0.0 if len(outside) == 0 else time[window][min(outside[-1] + 1, len(signal) - 1)] - start
+            if len(outside) and outside[-1] >= int(0.9 * len(signal)):
+                raise SystemExit(f"{node} has not settled after the {event}")
+            worst = max(worst, settled)
+            print(f"startup {event} {node}: {settled * 1e6:.2f} us", flush=True)
+    figure("startup_us", worst * 1e6, "us")
+
+
+def hd3(folder):
+    traces = read(folder / "hd3.raw", ["time", "v(outp)", "v(outn)"])
+    output = differential(traces)
+    amplitude = measure.tone(traces["time"], output, TONE_HZ, *HD3_WINDOW)[0]
+    figure("out_vppd", 2 * amplitude, "V")
+    figure("hd3_dbc", measure.harmonic_dbc(traces["time"], output, TONE_HZ, *HD3_WINDOW), "dBc")
+
+
+BENCHES = {"gain": gain, "bw": bw, "function": function, "settle": settle, "lvyield": lvyield,
+           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m atrpga.post")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    args = parser.parse_args(argv)
+    if not args.dir:
+        parser.error("no run folder: set SIGNOFF_DIR or give --dir")
+    print(f"post-processing {args.bench} in {args.dir}", flush=True)
+    BENCHES[args.bench](Path(args.dir))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

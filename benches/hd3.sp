@@ -1,0 +1,23 @@
+atrpga hd3: third harmonic at 1 MHz, 0.4 Vppd out, +16 dB
+.include benches/atrpga_bench.spi
+vdd vdd 0 {vdd}
+vddb vddb 0 {vdd}
+
+* 31.7 mV peak differential open-circuit tone gives 0.4 Vppd at +16 dB
+vinp sp cm dc 0 sin(0 15.85m 1meg)
+vinn sn cm dc 0 sin(0 15.85m 1meg 0 0 180)
+
+* code 14
+vcode0 code0 0 dc 0
+vcode1 code1 0 dc {vdd}
+vcode2 code2 0 dc {vdd}
+vcode3 code3 0 dc {vdd}
+venable enable 0 dc {vdd}
+
+.control
+set num_threads=1
+save v(outp) v(outn)
+tran 1n 7u
+write hd3.raw v(outp) v(outn)
+.endc
+.end

@@ -1,0 +1,86 @@
+Design review
+=============
+
+The plan was reviewed against the specification before design work started, by hand
+arithmetic on the kit's model cards; nothing was simulated for the review itself. A second
+reading of the plan later added case S1. Each finding below is a failing case that the plan
+was changed for, with the bench or run of this project that covers it. A bench named here
+runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 10 27 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The X1 sinks have only VDD/10 across them (3.65 UT at ss_hot), so they run in weak
+       inversion with noise near 2qI. At code 14 they alone give 30 to 34 nV/rtHz at the
+       input, and the total reached 36 to 41 nV/rtHz against 35.
+     - fails noise
+     - RA cut to 0.2 kOhm; sinks budgeted at 0.8 to 1.0 times 2qI with a stage-1 floor per
+       corner; OTA_c and stage 2 given their own small shares.
+     - noise bench, which prints the contributions of the sinks, the source, RA, Rfb1,
+       both OTAs and stage 2
+   * - R2
+     - The sinks' output resistance (about 13 kOhm at tt, 6.6 kOhm at ss_hot) shunts X1,
+       so beta at c = 4 falls to 0.13 to 0.17 while c = 0 stays near 0.2. Code 14 then
+       reaches only 8 MHz and the bandwidth spread grows to 1.5.
+     - fails bw_min
+     - Sink resistance counted in beta; OTA_c sized for the lower beta; a remedy at X1
+       chosen by simulation (see the design notes).
+     - bw and pm benches
+   * - R3
+     - At gm/ID 22 to 30 a sink of 300 um2 has 3.2 to 4.8 mV offset, so the total sigma
+       of 3.9 to 4.8 mV loses 3 or more of 40 samples.
+     - risks lv_yield
+     - Each X1 sink at least 1500 um2, with long L.
+     - lvyield bench, 40 samples at ss_cold
+   * - R4
+     - The pair, sinks and switches put about 1 pF on each X node. At c = 4 X1 sees about
+       2 kOhm, a feedback pole at 70 to 85 MHz that costs up to 25 degrees of margin at
+       codes 12 to 14.
+     - fails phase_margin
+     - A fixed Cfb = CX/4 across each base feedback resistor keeps beta flat with
+       frequency at every code; its pole is counted in the bandwidth budget.
+     - pm and bw benches
+   * - R5
+     - A class-A second stage needs 0.6 to 1.0 mA per OTA_c to hold a gain of 5 into about
+       650 Ohm, which breaks the supply budget.
+     - risks supply_current
+     - Class-AB output stage, OTA_c budgeted at 0.8 mA, second-stage gain of at least 4.
+     - idd bench (tt, every code); bw bench
+   * - R6
+     - Switching -12 to +16 dB by cutting sources removes about 1200 of 1450 uA from the pg
+       mirror line. pg droops, about 60 uA per side goes missing at OUT1, and the output
+       common mode leaves its 50 mV window.
+     - fails settle_cm
+     - Group currents are steered between the output and a dummy load at VDD/2, never cut,
+       so supply current and mirror drain voltages do not depend on the code.
+     - settle bench, which prints pg's excursion with the output common-mode excursion
+   * - R7
+     - At ff_hot the pfet_01v8_lvt pair's drains must stay below about 0.41 V, while an nMOS
+       second-stage gate needs more, so the pair would sit in triode.
+     - risks step_error, phase_margin
+     - Folded first stage with pair drains at or below 0.3 V; tail keeps 0.45 V at ss_cold.
+     - gain bench, which prints VDS - VDSAT of every OTA device; step_error and pm rows
+   * - R8
+     - X1's common-mode resistance is 15 times higher at c = 4 than at c = 0, so an input
+       CMFB set for c = 0 crosses near the X pole at c = 4.
+     - risks phase_margin, settle_cm
+     - Input CMFB compensated at c = 4; steering keeps X's DC fixed across codes.
+     - pm bench, input common-mode loop at every code
+   * - S1
+     - Stage 2's own sinks were not in the noise budget. With Rin2 = 6 kOhm two 100 uA sinks
+       at 2qI give about 13.5 nV/rtHz at the input at code 14, which with the stage-1 floor
+       already exceeds 35 nV/rtHz. Cutting Rin2 to 2.1 kOhm to reach 8 nV/rtHz would cost
+       about 0.6 mA.
+     - fails noise
+     - Rin2 chosen with the current split before sizing bank_c: Rin2 = 4.32 kOhm
+       (0.4 Ru, so the Rin2 leg is exactly 10 unit currents), about 10 nV/rtHz referred
+       for 0.13 mA more supply current. Stage 2's sinks and resistors are in the noise
+       budget.
+     - noise bench (stage-2 contribution printed); idd bench

@@ -1,0 +1,103 @@
+* atrpga coarse-stage op-amp
+.subckt atrpga_ota_c vdd vss xp xn sinkp sinkn yp yn sensep sensen vcmi vcmo pg ena enb
+
+* Input pair and tail
+* 32 unit copies from pg, 355 uA; gm/ID 8.6 at L=2 (pfet_01v8_lvt tt): 0.56 uA/um
+xmtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7
+* 178 uA per side in two halves (kit W limit 1000 um); gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.161 uA/um
+xm1p_0 fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1p_1 fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1n_0 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1n_1 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+
+* Folding sinks and cascodes
+* 20 Iu each, gm/ID 10 at L=1 (nfet_01v8 tt, VDS 0.3): 4.24 uA/um, VDSAT 0.17 V
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=52 l=1 nf=13 ad=8.12 as=8.12 pd=60.06 ps=60.06
+* 4 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
+xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
+xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
+
+* Cascoded pMOS loads
+* 4 unit copies from pg each
+xm5p cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xm5n cn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+* gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.17 uA/um, wide for a low VDSAT
+xm6p ap vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+xm6n an vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+
+* Class-AB output stage
+* 9 Iu quiescent, gm/ID 15 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.25 uA/um
+xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+* 9 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
+xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.2 MHz). Below it the nMOS holds its quiescent current.
+xcacp ap gp8 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xcacn an gn8 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
+xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+
+* Miller compensation
+xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xccn zn an sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=1.5
+xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=1.5
+
+* Output common-mode feedback
+xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrsn sensen scm vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcsp sensep scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Sense device at VDD/2 with no tail, because a tail would have no headroom at 1.08 V
+xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Cascode holds xm9 near the folding-node voltage, so xm9 and xm9p/xm9n see the same VDS
+xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=6.8 l=0.5 nf=1 ad=1.972 as=1.972 pd=14.18 ps=14.18
+xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* Input common-mode feedback
+* Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
+xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.75 l=0.5 nf=13 ad=10.74 as=10.74 pd=78.1 ps=78.1
+xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Compare the pair source (tail) with sref, because tail follows the X common mode
+xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+
+* X sinks
+* The sink drains and the output common-mode sense have their own ports, joined to xp/xn
+* and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
+* 222 uA at VDS = VDD/10, gm/ID 20 at L=1.5 (nfet_01v8 tt, VDS 0.1): 0.28 uA/um, VDSAT 0.07 V
+xm15p sinkp xg vss vss sky130_fd_pr__nfet_01v8 w=1000 l=1.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+xm15n sinkn xg vss vss sky130_fd_pr__nfet_01v8 w=1000 l=1.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+
+* Bias generation
+xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
+* Sized so the folding nodes sit at 0.27 V
+xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=37
+xmb5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Enable
+xme_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vbo vbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_xg xg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_tail tail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_sref sref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_ap ap ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_an an ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_dcm dcm ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_dci dci ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends atrpga_ota_c

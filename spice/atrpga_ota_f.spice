@@ -1,0 +1,102 @@
+* atrpga fine-stage op-amp
+.subckt atrpga_ota_f vdd vss xp xn sinkp sinkn yp yn sensep sensen vcmi vcmo pg ena enb
+
+* Input pair and tail
+* 12 unit copies from pg, 133 uA; gm/ID 8.6 at L=2 (pfet_01v8_lvt tt): 0.56 uA/um
+xmtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* 67 uA each, gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.161 uA/um, drains near 0.27 V
+xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
+xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
+
+* Folding sinks and cascodes
+* 8 Iu each, gm/ID 10 at L=1 (nfet_01v8 tt, VDS 0.3): 4.24 uA/um, VDSAT 0.17 V
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=1 nf=5 ad=3.619 as=3.619 pd=26.7 ps=26.7
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=1 nf=5 ad=3.619 as=3.619 pd=26.7 ps=26.7
+* 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
+xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
+xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
+
+* Cascoded pMOS loads
+* 2 unit copies from pg each
+xm5p cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xm5n cn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.17 uA/um, wide for a low VDSAT
+xm6p ap vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+xm6n an vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+
+* Class-AB output stage
+* 3 Iu quiescent, gm/ID 15 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.25 uA/um
+xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=0.5 nf=27 ad=20.15 as=20.15 pd=147.1 ps=147.1
+xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=0.5 nf=27 ad=20.15 as=20.15 pd=147.1 ps=147.1
+* 3 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
+xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.4 MHz). Below it the nMOS holds its quiescent current.
+xcacp ap gp8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xcacn an gn8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+
+* Miller compensation
+xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xccn zn an sky130_fd_pr__cap_mim_m3_1 w=23 l=23
+xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=3
+xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=3
+
+* Output common-mode feedback
+xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrsn sensen scm vss sky130_fd_pr__res_high_po w=0.35 l=150
+xcsp sensep scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+* Sense device at VDD/2 with no tail, split in two to match the single-finger xm9p and xm9n
+xm9_0 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm9_1 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Cascode holds xm9 near the folding-node voltage, so xm9 and xm9p/xm9n see the same VDS
+xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Input common-mode feedback
+* Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
+xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
+xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* Compare the pair source (tail) with sref, because tail follows the X common mode
+xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
+xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+
+* X sinks
+* The sink drains and the output common-mode sense have their own ports, joined to xp/xn
+* and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
+* 139 uA at VDS = VDD/10, gm/ID 20 at L=1.5 (nfet_01v8 tt, VDS 0.1): 0.28 uA/um, VDSAT 0.07 V
+xm15p sinkp xg vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 nf=27 ad=81.2 as=81.2 pd=568.1 ps=568.1
+xm15n sinkn xg vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 nf=27 ad=81.2 as=81.2 pd=568.1 ps=568.1
+
+* Bias generation
+xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
+* Sized so the folding nodes sit at 0.27 V
+xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=37
+xmb5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
+xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Enable
+xme_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vcn vcn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vbo vbo enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_xg xg enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_tail tail enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_sref sref enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_ap ap ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_an an ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_dcm dcm ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_dci dci ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends atrpga_ota_f
