@@ -113,6 +113,8 @@ def build(device, corner, out_dir):
         data = os.path.join(work, "sweep")
         deck = os.path.join(work, "sweep.sp")
         Path(deck).write_text(sweep_deck(device, corner, lengths, data))
+        # run in the kit's own compatibility mode, as every bench does
+        Path(work, ".spiceinit").write_text("set ngbehavior=hsa\n")
         print(f"sweeping {device} at {corner}, {len(lengths)} lengths", flush=True)
         result = subprocess.run(["ngspice", "-b", deck], cwd=work, capture_output=True, text=True)
         if result.returncode != 0:

@@ -35,8 +35,8 @@ def read(path, names=None):
     if sweep is None:
         raise RawError(f"{path}: no time or frequency sweep")
     length = len(traces[sweep])
-    if length < 2 or any(len(wave) != length for wave in traces.values()):
-        raise RawError(f"{path}: traces of unequal or too short length")
+    if length < 1 or any(len(wave) != length for wave in traces.values()):
+        raise RawError(f"{path}: traces of unequal length or none")
     if not np.all(np.isfinite(traces[sweep])):
         raise RawError(f"{path}: sweep holds non-finite values")
 

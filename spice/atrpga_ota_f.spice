@@ -9,9 +9,9 @@ xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=6
 xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
 
 * Folding sinks and cascodes
-* 8 Iu each, gm/ID 10 at L=1 (nfet_01v8 tt, VDS 0.3): 4.24 uA/um, VDSAT 0.17 V
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=1 nf=5 ad=3.619 as=3.619 pd=26.7 ps=26.7
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=20.8 l=1 nf=5 ad=3.619 as=3.619 pd=26.7 ps=26.7
+* 9 fingers of the 4 um diode, about 8.4 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
 * 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
@@ -48,16 +48,15 @@ xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150
 xrsn sensen scm vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcsp sensep scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
-* Sense device at VDD/2 with no tail, split in two to match the single-finger xm9p and xm9n
-xm9_0 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9_1 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Cascode holds xm9 near the folding-node voltage, so xm9 and xm9p/xm9n see the same VDS
-xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
-xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sense device at VDD/2 with no tail, because a tail would have no headroom at 1.08 V.
+* The CMFB devices carry about 1.6 Iu per side so that they can take up the folding sinks' error over the corners.
+xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
@@ -78,13 +77,13 @@ xm15n sinkn xg vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 nf=27 ad=81.2 as=81.2
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
 * Sized so the folding nodes sit at 0.27 V
 xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=37
 xmb5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=2.6 l=1 nf=1 ad=0.754 as=0.754 pd=5.78 ps=5.78
+xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
