@@ -12,7 +12,7 @@ from atrpga import measure
 from atrpga.raw import read
 
 CODES = range(15)
-FUNCTION_DWELL = 2e-6
+FUNCTION_DWELL = 1.5e-6
 IDD_DWELL = 1e-6
 SETTLE_STEP = 3e-6
 TONE_HZ = 1e6
@@ -109,8 +109,9 @@ def function(folder):
     output = differential(traces)
     gains = []
     for code in CODES:
-        start = code * FUNCTION_DWELL + FUNCTION_DWELL / 2
-        amplitude = measure.tone(traces["time"], output, TONE_HZ, start, start + FUNCTION_DWELL / 2)[0]
+        # fit the dwell's last microsecond, one whole period of the tone
+        stop = (code + 1) * FUNCTION_DWELL
+        amplitude = measure.tone(traces["time"], output, TONE_HZ, stop - 1 / TONE_HZ, stop)[0]
         gains.append(20 * np.log10(amplitude / FUNCTION_TONE))
         figure(f"gain_db_c{code:02d}", gains[-1], "dB")
     errors = measure.gain_errors_db(CODES, gains)
@@ -138,14 +139,29 @@ def lvyield(folder):
     figure("ok", float(abs(offset_mv) <= YIELD_OFFSET_MV and abs(cm_error_mv) <= YIELD_CM_MV))
 
 
+def read_printed(path):
+    """Scalars from ngspice's 'print all' of a noise summary plot: one 'name = value' a line."""
+    values = {}
+    for line in Path(path).read_text().splitlines():
+        if not line.strip():
+            continue
+        match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
+        if not match:
+            raise SystemExit(f"{path}: unparsed line: {line!r}")
+        values[match.group(1).lower()] = float(match.group(2))
+    if not values:
+        raise SystemExit(f"{path}: no values")
+    return values
+
+
 NOISE_GROUPS = [
     ("source", r"^rsrc"),
-    ("x1_sinks", r"xdut\.xotac\.xsink"),
+    ("x1_sinks", r"xdut\.xotac\.xm15"),
     ("ota_c", r"xdut\.xotac\."),
     ("ra", r"xdut\.xrnetc\.xra"),
     ("rfb1", r"xdut\.xrnetc\.xrfb"),
     ("rnet_c_other", r"xdut\.xrnetc\."),
-    ("x2_sinks", r"xdut\.xotaf\.xsink"),
+    ("x2_sinks", r"xdut\.xotaf\.xm15"),
     ("ota_f", r"xdut\.xotaf\."),
     ("rnet_f", r"xdut\.xrnetf\."),
     ("banks", r"xdut\.xbank[cf]\."),
@@ -160,7 +176,7 @@ def noise(folder):
     figure("vn_nv", density * 1e9, "nV/rtHz")
 
     # group the input-referred contributions of the 1 MHz band by block
-    band = read(folder / "noise_band.raw")
+    band = read_printed(folder / "noise_band.txt")
     groups = {name: 0.0 for name, _ in NOISE_GROUPS}
     groups["stage_2"] = 0.0
     groups["other"] = 0.0
@@ -171,7 +187,7 @@ def noise(folder):
         device = name[len("inoise_total"):].lstrip("._")
         if re.search(r"(_thermal|_1overf|\.1overf|\.id|\.ig[bds]|\.rb\w\w|\.r[dsg])$", device):
             continue
-        power = float(np.abs(value[0])) ** 2 / NOISE_BAND
+        power = abs(value) ** 2 / NOISE_BAND
         total += power
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, device):
@@ -230,8 +246,56 @@ def hd3(folder):
     figure("hd3_dbc", measure.harmonic_dbc(traces["time"], output, TONE_HZ, *HD3_WINDOW), "dBc")
 
 
+PM_PAIRS = {
+    # name: (driver p, driver n, load p, load n, probe p, probe n, modes)
+    "o1": ("v(xdut_o1pd)", "v(xdut_o1nd)", "v(xdut_o1p)", "v(xdut_o1n)", "i(vp1p)", "i(vp1n)", ("dm", "cm")),
+    "k1": ("v(xdut_k1p)", "v(xdut_k1n)", "v(xdut_x1p)", "v(xdut_x1n)", "i(vk1p)", "i(vk1n)", ("cm",)),
+    "o2": ("v(xdut_o2pd)", "v(xdut_o2nd)", "v(outp)", "v(outn)", "i(vp2p)", "i(vp2n)", ("dm", "cm")),
+    "k2": ("v(xdut_k2p)", "v(xdut_k2n)", "v(xdut_x2p)", "v(xdut_x2n)", "i(vk2p)", "i(vk2n)", ("cm",)),
+}
+PM_NAMES = {"o1dm": "coarse signal", "o1cm": "coarse output CM", "k1cm": "coarse input CM",
+            "o2dm": "fine signal", "o2cm": "fine output CM", "k2cm": "fine input CM"}
+
+
+def loop_margin(frequency, return_ratio, label):
+    margin, crossing = measure.phase_margin(frequency, return_ratio)
+    print(f"loop {label}: DC gain {20 * np.log10(abs(return_ratio[0])):.1f} dB, "
+          f"crossing {crossing / 1e6:.2f} MHz, margin {margin:.1f} deg", flush=True)
+    return margin
+
+
+def pm(folder):
+    margins = {}
+
+    # single probes: the R-to-I loop and the VDD/2 buffer
+    for name, driver, load, probe in (("rtoi", "v(xdut_pgd)", "v(xdut_pg)", "i(vpg)"),
+                                      ("vref", "v(xdut_vcmo)", "v(xdut_vsense)", "i(vvr)")):
+        voltage = read(folder / f"pm_{name}_v.raw", ["frequency", driver, load])
+        current = read(folder / f"pm_{name}_i.raw", [probe])
+        loop = measure.tian_return_ratio(voltage[driver], voltage[load], current[probe])
+        margins[name] = loop_margin(voltage["frequency"], loop, name)
+        figure(f"pm_{name}_deg", margins[name], "deg")
+
+    # probe pairs driven on the p side: differential and common-mode parts
+    for code in CODES:
+        for pair, (driver_p, driver_n, load_p, load_n, probe_p, probe_n, modes) in PM_PAIRS.items():
+            voltage = read(folder / f"pm_{pair}_c{code}_v.raw", ["frequency", driver_p, driver_n, load_p, load_n])
+            current = read(folder / f"pm_{pair}_c{code}_i.raw", [probe_p, probe_n])
+            for mode in modes:
+                sign = -1.0 if mode == "dm" else 1.0
+                loop = measure.tian_return_ratio(voltage[driver_p] + sign * voltage[driver_n],
+                                                 voltage[load_p] + sign * voltage[load_n],
+                                                 current[probe_p] + sign * current[probe_n])
+                name = pair + mode
+                margin = loop_margin(voltage["frequency"], loop, f"{PM_NAMES[name]} c{code:02d}")
+                margins[f"{name}_c{code:02d}"] = margin
+    for name in PM_NAMES:
+        figure(f"pm_{name}_min_deg", min(value for key, value in margins.items() if key.startswith(name)), "deg")
+    figure("pm_min_deg", min(margins.values()), "deg")
+
+
 BENCHES = {"gain": gain, "bw": bw, "function": function, "settle": settle, "lvyield": lvyield,
-           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3}
+           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3, "pm": pm}
 
 
 def main(argv=None):

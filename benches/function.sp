@@ -7,17 +7,17 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 sin(0 15m 1meg)
 vinn sn cm dc 0 sin(0 15m 1meg 0 0 180)
 
-* code k from k x 2 us
-vcode0 code0 0 pwl(0 0 2.0000u 0 2.0002u {vdd} 4.0000u {vdd} 4.0002u 0 6.0000u 0 6.0002u {vdd} 8.0000u {vdd} 8.0002u 0 10.0000u 0 10.0002u {vdd} 12.0000u {vdd} 12.0002u 0 14.0000u 0 14.0002u {vdd} 16.0000u {vdd} 16.0002u 0 18.0000u 0 18.0002u {vdd} 20.0000u {vdd} 20.0002u 0 22.0000u 0 22.0002u {vdd} 24.0000u {vdd} 24.0002u 0 26.0000u 0 26.0002u {vdd} 28.0000u {vdd} 28.0002u 0)
-vcode1 code1 0 pwl(0 0 4.0000u 0 4.0002u {vdd} 8.0000u {vdd} 8.0002u 0 12.0000u 0 12.0002u {vdd} 16.0000u {vdd} 16.0002u 0 20.0000u 0 20.0002u {vdd} 24.0000u {vdd} 24.0002u 0 28.0000u 0 28.0002u {vdd})
-vcode2 code2 0 pwl(0 0 8.0000u 0 8.0002u {vdd} 16.0000u {vdd} 16.0002u 0 24.0000u 0 24.0002u {vdd})
-vcode3 code3 0 pwl(0 0 16.0000u 0 16.0002u {vdd})
+* code k from k x 1.5 us
+vcode0 code0 0 pwl(0 0 1.5000u 0 1.5002u {vdd} 3.0000u {vdd} 3.0002u 0 4.5000u 0 4.5002u {vdd} 6.0000u {vdd} 6.0002u 0 7.5000u 0 7.5002u {vdd} 9.0000u {vdd} 9.0002u 0 10.5000u 0 10.5002u {vdd} 12.0000u {vdd} 12.0002u 0 13.5000u 0 13.5002u {vdd} 15.0000u {vdd} 15.0002u 0 16.5000u 0 16.5002u {vdd} 18.0000u {vdd} 18.0002u 0 19.5000u 0 19.5002u {vdd} 21.0000u {vdd} 21.0002u 0)
+vcode1 code1 0 pwl(0 0 3.0000u 0 3.0002u {vdd} 6.0000u {vdd} 6.0002u 0 9.0000u 0 9.0002u {vdd} 12.0000u {vdd} 12.0002u 0 15.0000u 0 15.0002u {vdd} 18.0000u {vdd} 18.0002u 0 21.0000u 0 21.0002u {vdd})
+vcode2 code2 0 pwl(0 0 6.0000u 0 6.0002u {vdd} 12.0000u {vdd} 12.0002u 0 18.0000u 0 18.0002u {vdd})
+vcode3 code3 0 pwl(0 0 12.0000u 0 12.0002u {vdd})
 venable enable 0 dc {vdd}
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.tc0) v(xdut.tc3) v(xdut.tf0)
-tran 2n 30u
+tran 5n 22.55u
 write function.raw v(outp) v(outn) v(xdut.tc0) v(xdut.tc3) v(xdut.tf0)
 .endc
 .end

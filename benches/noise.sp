@@ -19,7 +19,7 @@ set num_threads=1
 
 * contributions integrated over 1 MHz +/- 1 %, then the density spectrum
 noise v(outp,outn) vinp lin 5 0.99meg 1.01meg 1
-write noise_band.raw all
+print all > noise_band.txt
 noise v(outp,outn) vinp dec 20 100k 10meg
 setplot noise3
 write noise_spectrum.raw inoise_spectrum onoise_spectrum

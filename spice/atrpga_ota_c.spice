@@ -11,9 +11,11 @@ xm1n_0 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 a
 xm1n_1 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
 
 * Folding sinks and cascodes
-* 22 fingers of the 4 um diode, about 21 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=88 l=1 nf=22 ad=12.76 as=13.92 pd=94.38 ps=103
+* 21 fingers of the 4 um diode and one of 2 um, about 21.5 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 4 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
@@ -51,15 +53,15 @@ xrsn sensen scm vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcsp sensep scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Sense device at VDD/2 with no tail, because a tail would have no headroom at 1.08 V.
-* The CMFB devices carry about 2.4 Iu per side so that they can take up the folding sinks' error over the corners.
-xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+* The CMFB devices carry about 1.6 Iu per side so that they can take up the folding sinks' error over the corners.
+xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 * Cascode holds xm9 near the folding-node voltage, so xm9 and xm9p/xm9n see the same VDS
-xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=20.4 l=0.5 nf=3 ad=3.944 as=3.944 pd=28.36 ps=28.36
-xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=1 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=1 nf=12 ad=6.96 as=8.12 pd=51.48 ps=60.06
-xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
-xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=25.74 ps=34.32
+xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=13.6 l=0.5 nf=2 ad=1.972 as=3.944 pd=14.18 ps=28.36
+xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level

@@ -9,9 +9,11 @@ xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=6
 xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
 
 * Folding sinks and cascodes
-* 9 fingers of the 4 um diode, about 8.4 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=36 l=1 nf=9 ad=5.8 as=5.8 pd=42.9 ps=42.9
+* 8 fingers of the 4 um diode and one of 2 um, about 8.5 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
+xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
@@ -49,14 +51,14 @@ xrsn sensen scm vss sky130_fd_pr__res_high_po w=0.35 l=150
 xcsp sensep scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Sense device at VDD/2 with no tail, because a tail would have no headroom at 1.08 V.
-* The CMFB devices carry about 1.6 Iu per side so that they can take up the folding sinks' error over the corners.
-xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
-xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* The CMFB devices carry about 0.8 Iu per side so that they can take up the folding sinks' error over the corners.
+xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
