@@ -8,9 +8,14 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
+* Newton with more iterations, then source stepping, finds each operating point here
+* several times faster than gmin stepping; KLU suits this size
+.option klu itl1=500 gminsteps=0
+
 .control
 set num_threads=1
 let vddval = @vdd[dc]
+save v(outp) v(outn)
 
 * step through the codes
 let code = 0
@@ -26,6 +31,7 @@ while code < 15
   ac dec 40 100k 1g
   set tag = "$&code"
   write bw_c{$tag}.raw v(outp) v(outn)
+  destroy all
   let code = code + 1
 end
 .endc

@@ -8,10 +8,15 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
+* Newton with more iterations, then source stepping, finds each operating point here
+* several times faster than gmin stepping; KLU suits this size
+.option klu itl1=500 gminsteps=0
+
 .control
 set num_threads=1
 set width=400
 let vddval = @vdd[dc]
+save v(outp) v(outn)
 
 * step through the codes
 let code = 0
@@ -27,6 +32,7 @@ while code < 15
   ac lin 1 100k 100k
   set tag = "$&code"
   write gain_c{$tag}.raw v(outp) v(outn)
+  destroy all
   let code = code + 1
 end
 

@@ -32,9 +32,16 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
+* Newton with more iterations, then source stepping, finds each operating point here
+* several times faster than gmin stepping; KLU suits this size
+.option klu itl1=500 gminsteps=0
+
 .control
 set num_threads=1
 let vddval = @vdd[dc]
+
+* keep only the probed vectors, and drop each plot once written, to bound memory
+save v(xdut_o1pd) v(xdut_o1nd) v(xdut_o1p) v(xdut_o1n) v(xdut_k1p) v(xdut_k1n) v(xdut_x1p) v(xdut_x1n) v(xdut_o2pd) v(xdut_o2nd) v(outp) v(outn) v(xdut_k2p) v(xdut_k2n) v(xdut_x2p) v(xdut_x2n) v(xdut_pgd) v(xdut_pg) v(xdut_vcmo) v(xdut_vsense) i(vp1p) i(vp1n) i(vk1p) i(vk1n) i(vp2p) i(vp2n) i(vk2p) i(vk2n) i(vpg) i(vvr)
 
 * every loop at every code
 let code = 0
@@ -51,34 +58,42 @@ while code < 15
   alter vp1p acmag = 1
   ac dec 8 10k 1g
   write pm_o1_c{$tag}_v.raw v(xdut_o1pd) v(xdut_o1nd) v(xdut_o1p) v(xdut_o1n)
+  destroy all
   alter vp1p acmag = 0
   alter ip1p acmag = 1
   ac dec 8 10k 1g
   write pm_o1_c{$tag}_i.raw i(vp1p) i(vp1n)
+  destroy all
   alter ip1p acmag = 0
   alter vk1p acmag = 1
   ac dec 8 10k 1g
   write pm_k1_c{$tag}_v.raw v(xdut_k1p) v(xdut_k1n) v(xdut_x1p) v(xdut_x1n)
+  destroy all
   alter vk1p acmag = 0
   alter ik1p acmag = 1
   ac dec 8 10k 1g
   write pm_k1_c{$tag}_i.raw i(vk1p) i(vk1n)
+  destroy all
   alter ik1p acmag = 0
   alter vp2p acmag = 1
   ac dec 8 10k 1g
   write pm_o2_c{$tag}_v.raw v(xdut_o2pd) v(xdut_o2nd) v(outp) v(outn)
+  destroy all
   alter vp2p acmag = 0
   alter ip2p acmag = 1
   ac dec 8 10k 1g
   write pm_o2_c{$tag}_i.raw i(vp2p) i(vp2n)
+  destroy all
   alter ip2p acmag = 0
   alter vk2p acmag = 1
   ac dec 8 10k 1g
   write pm_k2_c{$tag}_v.raw v(xdut_k2p) v(xdut_k2n) v(xdut_x2p) v(xdut_x2n)
+  destroy all
   alter vk2p acmag = 0
   alter ik2p acmag = 1
   ac dec 8 10k 1g
   write pm_k2_c{$tag}_i.raw i(vk2p) i(vk2n)
+  destroy all
   alter ik2p acmag = 0
   let code = code + 1
 end
@@ -87,18 +102,22 @@ end
 alter vpg acmag = 1
 ac dec 8 100 1g
 write pm_rtoi_v.raw v(xdut_pgd) v(xdut_pg)
+destroy all
 alter vpg acmag = 0
 alter ipg acmag = 1
 ac dec 8 100 1g
 write pm_rtoi_i.raw i(vpg)
+destroy all
 alter ipg acmag = 0
 alter vvr acmag = 1
 ac dec 8 100 1g
 write pm_vref_v.raw v(xdut_vcmo) v(xdut_vsense)
+destroy all
 alter vvr acmag = 0
 alter ivr acmag = 1
 ac dec 8 100 1g
 write pm_vref_i.raw i(vvr)
+destroy all
 alter ivr acmag = 0
 .endc
 .end
