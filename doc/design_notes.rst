@@ -127,3 +127,121 @@ vref margin at ff_cold
 
 vref had 60 degrees of margin at ff_cold with 5 pF on vcmo and Cc = 1.2 pF. Cc of 1.5 pF
 gives 66.7 degrees.
+
+Simulator compatibility mode
+----------------------------
+
+The blocks were first sized in ngspice with no compatibility mode, while the benches run
+with the kit's own setting (``set ngbehavior=hsa``). The two modes disagree on devices with
+several fingers: without it, a pfet_01v8_lvt of W = 20 um in four fingers carried 7 % less
+than four single-finger devices of 5 um, and an nfet_01v8 of 13 fingers 4 % more. In the
+kit's mode a multi-finger device equals its single fingers. Under it OTA_c's output pMOS
+carried 0.7 uA instead of 83 uA, both output common modes sat 40 to 130 mV low, and code 0
+came out at -16.4 dB instead of -12 dB. Every simulation now uses the kit's mode, the gm/ID
+tables included (single-finger devices, so they did not change), and the OTAs were
+re-balanced as below.
+
+Folding-branch balance and CMFB authority
+-----------------------------------------
+
+In each OTA the folded branch current is the folding sink's current less the pair's and the
+CMFB's. The output CMFB could move it by only about 9 uA, while channel-length modulation
+alone puts the folding sinks 5 to 8 % (14 uA) below their diode's ratio, because the diode
+sits at 0.73 V and the sinks at 0.28 V. The branch starved, the cascoded load fell into
+triode and the first stage lost its gain. The diodes now use the same 4 um finger as the
+sinks, each sink has one extra half-width finger for the lower VDS (21.5 and 8.5 unit
+currents), and the CMFB devices carry twice their first current. At tt both output common
+modes are within 6 mV of VDD/2 and the step error is 0.07 dB (gain bench). Three times the
+CMFB current brought the supply current to 3.199 mA, so the factor of two was kept
+(3.064 mA).
+
+Output common mode under mismatch
+---------------------------------
+
+The output CMFB injects current into the folding nodes with about 65 uS per side, so a few
+uA of folding-branch mismatch (the single small folding-bias diode alone gives about 2 %)
+moves the output common mode by tens of mV. In the lvyield run at ss_cold the offsets stay
+within -8.8 to +6.9 mV but the output common mode spreads from -208 to +83 mV, and the yield
+is 0.50. Raising the injected current enough costs about 0.2 mA, which the supply row does
+not allow. The planned fix is a second, slow CMFB path of high gain onto a few fingers of
+the folding sinks, with a lag so that the fast path still sets the loop's crossing.
+
+Fast-hot corner
+---------------
+
+At ff_hot the X1 nodes sit 19 mV below vcmi, because the tail-less input CMFB amplifier
+falls to about 2 uA there, and the folding nodes sit at 0.31 V because their level follows
+VDD. The OTA_c pair then has 79 mV across it against 107 mV of VDSAT, and code 14 gives
+12.6 dB. Two changes were tried on a copy and simulated at tt, ff_hot and ss_cold with the
+gain bench: a folding level 20 % lower (step error 0.13 dB at tt, still 0.42 dB at ff_hot),
+and that with the pMOS load cascode removed (0.23, 0.49 and 0.41 dB). Neither was kept. The
+input CMFB amplifier's current and a folding level that follows the pair's source are the
+next things to change.
+
+Phase-margin bench memory and time
+----------------------------------
+
+The pm bench's 124 AC runs kept every node of every plot, and one run reached 10 GB; with
+eight runs at once the machine ran out of memory and three corners were killed. The AC
+benches now save only the probed vectors and drop each plot once written (830 MB). Each
+operating point also went through gmin stepping from scratch, up to 16 s at ss_cold; with
+KLU, 500 Newton iterations and source stepping it takes about 6 s there, with the same loop
+gains to 1e-4.
+
+Noise, attempt 1
+----------------
+
+With Rin2 = 4.32 kOhm the noise bench gives 55.3 nV/rtHz at tt (50.3 to 69.2 over the
+corners). At tt the X1 sinks give 47.7 nV/rtHz referred to the input, OTA_c 15.6, the X2
+sinks 14.8, OTA_f 13.6, the fine network 5.2 and the source 9.1 (the value 4kTR gives for
+2 x 2.5 kOhm). The sinks, at VDS = VDD/10 and L = 1.5 um, make about twice the noise power
+of 2qI in the kit's model, so the plan's floor of 33.9 nV/rtHz does not hold with this sink.
+
+X-sink output resistance
+------------------------
+
+Of the two remedies in the plan, neither the cross-coupled pair nor the switched
+differential resistor was built. OTA_c is sized for the lower beta at c = 4 instead, and the
+bandwidth ratio stays within 1.11 to 1.33 at every corner (bw bench), against 1.35.
+
+Cfb1 below CX/4
+---------------
+
+With the simulated CX of about 2.8 pF, Cfb1 = CX/4 would be 0.7 pF, a feedback pole at
+21 MHz on the 10.8 kOhm base resistor, and stage 1 at c = 4 would reach only 12.7 MHz. Cfb1
+stays at 250 fF. The phase margin at c = 4 is then 72 degrees at tt and the bandwidth 16.5
+MHz (pm and bw benches).
+
+Control logic at transistor level
+---------------------------------
+
+The decoder is synthesised by yosys to sky130_fd_sc_hd cells, and the gate netlist is
+turned into a SPICE subcircuit of the kit's cells, so the analog benches run the same
+netlist that the flow will place. Only the cells' own transistors show the real edges,
+delays and skew into the switch and steering gates at 1.08 to 1.32 V; d_cosim of the RTL
+would not, and the cells' Liberty is characterised at 1.8 V.
+
+Logic output drivers
+--------------------
+
+A buf_16 rose in 1.59 ns into 0.5 pF at 1.2 V, because the cells' hvt pull-ups are weak at
+low supply. Each select line is driven by a clkinv_16 instead (1.08 ns rise, 0.74 ns fall).
+The default mapping gave 1.5 to 2.6 ns of skew between groups, because the modulo-3 fine
+decode is deeper; the one-hot terms are kept as a module of their own and mapped before
+flattening (0.8 ns at tt). An inv_2 and buf_4 split between tc and tcb cut their skew from
+0.42 ns to 72 ps. ABC also picked lpflow_inputiso cells until they were excluded. At ss_hot
+the edges still take 2.2 ns.
+
+Multi-finger switches
+---------------------
+
+The on-resistance times width of a kit FET changed by up to 13 % between one finger of 2 um
+and 32 fingers, and two-finger lvt and svt devices of 2 to 3 um fingers fail the model's
+checks at ff. Every switch is one single-finger unit repeated as whole instances.
+
+Planted fault check
+-------------------
+
+The planted select-line fault of the coarse network was applied to a copy and the function
+bench run at tt: codes 6 to 8 came out 3.1 to 4.1 dB low and the row read 4.11 dB against
+0.5 dB.
