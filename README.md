@@ -22,13 +22,41 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below is from the schematic (transistors, kit resistors and capacitors, junction
-areas, estimated wire loads) at tt, 1.2 V, 27 C, in the `signoff run signoff/atrpga.toml` of
-this revision, unless the row names another corner. The limits are the specification's.
-Rows marked pending are not met at every corner yet; `signoff/pending` gives the figure and
-the reason for each.
+Every figure below comes from one `signoff run signoff/atrpga.toml` of this revision, on
+the schematic: kit transistors, resistors and capacitors, junction areas and estimated wire
+loads, with the control logic as the kit's cells at transistor level. The tt column is the
+typical corner (1.2 V, 27 C); the worst column is taken over tt, ss_cold, ss_hot, ff_cold
+and ff_hot (settle rows at 1.08 V). The limits are the specification's, and noise_stage2 is
+the project's own row. A pending row is not met at every corner yet, and `signoff/pending`
+gives its figure and cause. The run took 26 minutes on 8 cores.
 
-RESULTS_TABLE
+![Gain and -3 dB bandwidth of every code, schematic, tt](doc/gain_bw_tt.png)
+
+The plot is made by `make` (bw bench at tt, `atrpga/demo.py`).
+
+| row | limit | tt | worst over the corners | bench | netlist | status |
+|---|---|---|---|---|---|---|
+| function_typical | at most 0.5 dB | 0.24 | 0.24 at tt | function | schematic | met |
+| function | at most 2 dB | 0.24 | 3.89 at ff_hot | function | schematic | pending |
+| step_error | at most 0.25 dB | 0.0698 | 0.402 at ff_hot | gain | schematic | pending |
+| settle_time | at most 1 us | 0.0697 | 0.93 at ff_hot (1.08 V) | settle | schematic | met |
+| settle_cm | at most 50 mV | 19.4 | 19.4 at tt (1.08 V) | settle | schematic | met |
+| lv_yield | at least 0.95 | (ss_cold only) | 0.5 at ss_cold (40 samples) | lvyield | schematic | pending |
+| noise | at most 35 nV/rtHz | 55.3 | 69.2 at ff_hot | noise | schematic | pending |
+| supply_current | at most 3.2 mA | 3.06 | 3.06 at tt | idd | schematic | met |
+| bw_min | at least 10 MHz | 14.7 | 6.86 at ff_hot | bw | schematic | pending |
+| bw_ratio | at most 1.35 | 1.26 | 1.33 at ff_cold | bw | schematic | met |
+| phase_margin | at least 55 deg | 70.2 | 66.1 at ff_cold | pm | schematic | met |
+| startup | at most 10 us | 1.51 | 10.2 at ff_hot | startup | schematic | pending |
+| model_bw | at most 10 % | - | not measured | model | - | pending |
+| logic_bench | at most 0 | - | not measured | logic | - | pending |
+| logic_reset | at most 0 | - | not measured | logic | - | pending |
+| flow_violations | at most 0 | - | not measured | flow | - | pending |
+| flow_slack_slow | at least 0 ns | - | not measured | flow | - | pending |
+| flow_slack_fast | at least 0 ns | - | not measured | flow | - | pending |
+| hd3 | at most -50 dBc | (slow corners only) | -88.6 at ss_hot | hd3 | schematic | stretch, met |
+| settle_time_fast | at most 0.2 us | 0.0697 | 0.93 at ff_hot (1.08 V) | settle | schematic | stretch, missed |
+| noise_stage2 | at most 8 nV/rtHz | 20.8 | 34.1 at ff_hot | noise | schematic | pending |
 
 ## Use
 
