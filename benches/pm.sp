@@ -3,6 +3,8 @@ atrpga pm: loop gain of every loop at every code by Tian's double injection
 * port by a 0 V probe (driver side to load side) with a current injection on the load side.
 * Each probe pair is driven on the p side alone; the post script takes the differential
 * and common-mode return ratios from the p - n and p + n parts, as the circuit is symmetric.
+* ngspice's alter takes no device name from a variable, so each probe's two runs are
+* written out in full.
 .include benches/atrpga_bench_pm.spi
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
