@@ -2,7 +2,10 @@ Design notes
 ============
 
 Each entry is a design failure met while building the first cut: what was seen, its
-cause, and the fix. Figures are from schematic simulations at tt unless stated.
+cause, and the fix. Every figure is from a schematic simulation at tt unless stated. A
+figure that names a bench comes from that project bench; the others come from testbenches
+of the block alone (or of single devices) that were run while the block was designed and
+are not part of the project.
 
 Unit mirror device
 ------------------

@@ -53,6 +53,7 @@ xcsn sensen scm sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Sense device at VDD/2 with no tail, because a tail would have no headroom at 1.08 V.
 * The CMFB devices carry about 0.8 Iu per side so that they can take up the folding sinks' error over the corners.
 xm9 dcs scm vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Cascode holds xm9 near the folding-node voltage, so xm9 and xm9p/xm9n see the same VDS
 xm9c dcm vcn dcs vss sky130_fd_pr__nfet_01v8_lvt w=6 l=0.5 nf=1 ad=1.74 as=1.74 pd=12.58 ps=12.58
 xm9p fp vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xm9n fn vcmo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
