@@ -9,6 +9,7 @@ CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(device)_$(corner).csv))
 CONFIGS := $(wildcard signoff/*.toml)
+LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 .PHONY: all tables ctrl demo test pytest signoff pending clean
 
@@ -26,9 +27,13 @@ $(foreach corner,$(CORNERS),$(eval $(call table_rule,$(corner))))
 # control logic: yosys gate netlist to transistor-level SPICE
 ctrl: spice/atrpga_ctrl.spice
 
-build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl.sv rtl/atrpga_ctrl.ys
+build/ctrl/atrpga_ctrl.ys: rtl/atrpga_ctrl.ys
+	@test -f "$(LIBERTY)" || { echo "no Liberty file $(LIBERTY): set PDK_ROOT"; exit 1; }
 	mkdir -p build/ctrl
-	yosys -q -s rtl/atrpga_ctrl.ys -l build/ctrl/yosys.log
+	sed 's|@LIBERTY@|$(LIBERTY)|g' $< > $@
+
+build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl_core.sv rtl/atrpga_ctrl.sv build/ctrl/atrpga_ctrl.ys
+	yosys -q -s build/ctrl/atrpga_ctrl.ys -l build/ctrl/yosys.log
 
 spice/atrpga_ctrl.spice: build/ctrl/atrpga_ctrl.json atrpga/ctrl_spice.py
 	$(PYTHON) -m atrpga.ctrl_spice $< $@

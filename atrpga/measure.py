@@ -149,12 +149,19 @@ def harmonic_dbc(time, signal, freq, start, stop, order=3):
 def phase_margin(freq, return_ratio):
     """Phase margin of a loop from its return ratio (positive at DC for negative feedback).
 
-    The phase is unwrapped from the sweep's start; the margin is read where the magnitude
-    first falls through one.
+    The phase is unwrapped from the sweep's start, which must lie within 90 deg of zero; the
+    margin is read where the magnitude first falls through one.
     """
     freq = np.asarray(freq, dtype=float)
+    return_ratio = np.asarray(return_ratio)
     magnitude = np.abs(return_ratio)
     phase = np.degrees(np.unwrap(np.angle(return_ratio)))
+
+    # a loop of the wrong sign starts near 180 deg and would read a large margin
+    start_phase = float(np.degrees(np.angle(return_ratio[0])))
+    if abs(start_phase) > 90.0:
+        raise MeasureError(f"the return ratio starts at {start_phase:.0f} deg, not near 0 deg: "
+                           "the loop is not negative feedback")
     if magnitude[0] <= 1.0:
         raise MeasureError("the loop gain is below one at the sweep's start")
     below = np.nonzero(magnitude <= 1.0)[0]
@@ -182,3 +189,79 @@ def tian_return_ratio(driver_voltage, load_voltage, probe_current, injected_curr
     probe_current = np.asarray(probe_current)
     current_ratio = -probe_current / (injected_current + probe_current)
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
+
+
+def time_into_band(time, signal, target, tolerance, start):
+    """Time from start until the signal enters target +/- tolerance and stays there.
+
+    A signal that ends outside the band has not arrived, whatever it does before.
+    """
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    after = time >= start
+    if np.count_nonzero(after) < 2:
+        raise MeasureError("the record ends before the event")
+    time, signal = time[after], signal[after]
+    if not np.all(np.isfinite(signal)):
+        raise MeasureError("the signal holds non-finite values")
+    outside = np.nonzero(np.abs(signal - target) > tolerance)[0]
+    if len(outside) == 0:
+        return 0.0
+    last = outside[-1]
+    if last == len(time) - 1:
+        raise MeasureError(f"the signal ends at {signal[-1]:.6g}, outside {target:.6g} +/- {tolerance:.3g}")
+    return float(time[last + 1] - start)
+
+
+def check_level(value, expected, tolerance_db):
+    """Fail unless value has the sign of expected and lies within tolerance_db of it."""
+    if expected == 0:
+        raise MeasureError("an expected level of zero leaves no band")
+    if not np.isfinite(value) or value * expected <= 0:
+        raise MeasureError(f"level {value:.4g} has not the sign of the expected {expected:.4g}")
+    error = 20.0 * np.log10(value / expected)
+    if abs(error) > tolerance_db:
+        raise MeasureError(f"level {value:.4g} is {error:+.2f} dB from the expected {expected:.4g}")
+    return float(error)
+
+
+def crossing_time(time, signal, level, start, stop, rising):
+    """First time in [start, stop] at which the signal crosses level, rising or falling."""
+    time = np.asarray(time, dtype=float)
+    signal = np.asarray(signal, dtype=float)
+    inside = np.nonzero((time >= start) & (time <= stop))[0]
+    if len(inside) < 2:
+        raise MeasureError(f"no samples between {start} and {stop} s")
+    above = signal[inside] > level
+    steps = np.nonzero(above[1:] != above[:-1])[0]
+    steps = [index for index in steps if above[index + 1] == rising]
+    if not steps:
+        edge = "rising" if rising else "falling"
+        raise MeasureError(f"no {edge} crossing of {level:.3g} between {start} and {stop} s")
+    first = inside[steps[0]]
+    low, high = signal[first], signal[first + 1]
+    weight = (level - low) / (high - low)
+    return float(time[first] + weight * (time[first + 1] - time[first]))
+
+
+def steering_lead(time, gate, gate_bar, level, start, stop):
+    """Lead of the falling gate over its partner's rising gate for one pMOS steering pair.
+
+    The switch whose gate falls turns on; its partner turns off when its gate rises. The
+    result is the time from the falling crossing of level to the rising one: positive means
+    make-before-break, negative a gap with both switches off. Both gates must switch once.
+    """
+    start_high = np.interp(start, time, gate) > level
+    if start_high == (np.interp(start, time, gate_bar) > level):
+        raise MeasureError("the pair's gates start at the same level")
+    falling, rising = (gate, gate_bar) if start_high else (gate_bar, gate)
+    fall = crossing_time(time, falling, level, start, stop, rising=False)
+    rise = crossing_time(time, rising, level, start, stop, rising=True)
+    return rise - fall, fall, rise
+
+
+def both_high_time(time, gate, gate_bar, level, start, stop):
+    """Time in [start, stop] during which both gates sit above level."""
+    grid = np.linspace(start, stop, max(int((stop - start) / 1e-12), 2))
+    both = (np.interp(grid, time, gate) > level) & (np.interp(grid, time, gate_bar) > level)
+    return float(np.count_nonzero(both) * (grid[1] - grid[0]))

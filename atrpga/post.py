@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from atrpga import measure
-from atrpga.raw import read
+from atrpga.raw import RawError, read
 
 CODES = range(15)
 FUNCTION_DWELL = 1.5e-6
@@ -20,6 +20,7 @@ FUNCTION_TONE = 0.030
 HD3_WINDOW = (3e-6, 7e-6)
 NOISE_HZ = 1e6
 NOISE_BAND = 0.02e6
+NOISE_TOP = 5
 YIELD_OFFSET_MV = 8.0
 YIELD_CM_MV = 40.0
 
@@ -118,12 +119,71 @@ def function(folder):
     figure("gain_err_db", abs(measure.worst(errors)), "dB")
 
 
+SETTLE_STEPS = (("", 3e-6, 0, 14), ("_down", 6e-6, 14, 0))
+SETTLE_INPUT = 0.030
+SETTLE_LEVEL_DB = 2.0
+STEER_WINDOW = 50e-9
+STEER_PAIRS = [(f"v(xdut.tc{n})", f"v(xdut.tcb{n})") for n in range(4)] + \
+              [(f"v(xdut.tf{n})", f"v(xdut.tfb{n})") for n in range(2)]
+STEER_NODES = ["v(xdut.xbankc.steer4p)", "v(xdut.xbankc.steer1p)", "v(xdut.xbankf.steer2p)"]
+
+
 def settle(folder):
-    traces = read(folder / "settle.raw", ["time", "v(outp)", "v(outn)", "v(xdut.pg)"])
+    names = ["time", "v(outp)", "v(outn)", "v(xdut.pg)"] + [gate for pair in STEER_PAIRS for gate in pair]
+    traces = read(folder / "settle.raw", names + STEER_NODES)
     time = traces["time"]
-    figure("settle_us", measure.settling_time(time, differential(traces), SETTLE_STEP) * 1e6, "us")
-    figure("cm_excursion_mv", abs(measure.excursion(time, common_mode(traces), SETTLE_STEP)) * 1e3, "mV")
-    figure("pg_excursion_mv", abs(measure.excursion(time, traces["v(xdut.pg)"], SETTLE_STEP)) * 1e3, "mV")
+    output = differential(traces)
+    cm = common_mode(traces)
+    pg = traces["v(xdut.pg)"]
+    level = supply() / 2
+    bounds = [step for _, step, _, _ in SETTLE_STEPS] + [time[-1]]
+    pg_worst = 0.0
+    leads, gaps, skews = [], [], []
+    for index, (suffix, step, code_from, code_to) in enumerate(SETTLE_STEPS):
+        window = (time >= (bounds[index - 1] if index else 0.0)) & (time <= bounds[index + 1])
+        segment_time = time[window]
+
+        # check the levels before and after, so that a code that never arrives fails
+        held = (time >= step - 0.3e-6) & (time < step)
+        before = float(np.mean(output[held]))
+        after = measure.final_value(segment_time, output[window])
+        for label, value, code in (("start", before, code_from), ("final", after, code_to)):
+            expected = SETTLE_INPUT * 10 ** (measure.nominal_gain_db(code) / 20)
+            error = measure.check_level(value, expected, SETTLE_LEVEL_DB)
+            print(f"settle{suffix} {label}: {value * 1e3:.2f} mV at code {code}, "
+                  f"{error:+.2f} dB from nominal", flush=True)
+
+        figure(f"settle{suffix}_us",
+               measure.settling_time(segment_time, output[window], step, final=after) * 1e6, "us")
+        figure(f"cm_excursion{suffix}_mv",
+               abs(measure.excursion(segment_time, cm[window], step)) * 1e3, "mV")
+        pg_step = abs(measure.excursion(segment_time, pg[window], step)) * 1e3
+        print(f"settle{suffix} pg excursion: {pg_step:.2f} mV", flush=True)
+        pg_worst = max(pg_worst, pg_step)
+
+        # steering pairs: the falling gate must lead its partner's rising gate
+        falls, rises = [], []
+        for gate, gate_bar in STEER_PAIRS:
+            lead, fall, rise = measure.steering_lead(time, traces[gate], traces[gate_bar], level,
+                                                     step, step + STEER_WINDOW)
+            gap = measure.both_high_time(time, traces[gate], traces[gate_bar], level,
+                                         step, step + STEER_WINDOW)
+            falls.append(fall)
+            rises.append(rise)
+            leads.append(lead)
+            gaps.append(gap)
+            print(f"settle{suffix} {gate[2:-1]}/{gate_bar[2:-1]}: falling edge {(fall - step) * 1e9:.2f} ns, "
+                  f"rising edge {(rise - step) * 1e9:.2f} ns, lead {lead * 1e9:.2f} ns, "
+                  f"both off {gap * 1e9:.2f} ns", flush=True)
+        skews += [max(falls) - min(falls), max(rises) - min(rises)]
+        for node in STEER_NODES:
+            rise_mv = (np.max(traces[node][(time >= step) & (time <= step + STEER_WINDOW)])
+                       - np.interp(step, time, traces[node])) * 1e3
+            print(f"settle{suffix} {node[2:-1]} rise: {rise_mv:.1f} mV", flush=True)
+    figure("pg_excursion_mv", pg_worst, "mV")
+    figure("steer_lead_ns", min(leads) * 1e9, "ns")
+    figure("steer_gap_ns", max(gaps) * 1e9, "ns")
+    figure("select_skew_ns", max(skews) * 1e9, "ns")
 
 
 def lvyield(folder):
@@ -148,7 +208,10 @@ def read_printed(path):
         match = re.fullmatch(r"\s*(\S+)\s*=\s*(\S+)\s*", line)
         if not match:
             raise SystemExit(f"{path}: unparsed line: {line!r}")
-        values[match.group(1).lower()] = float(match.group(2))
+        try:
+            values[match.group(1).lower()] = float(match.group(2))
+        except ValueError:
+            raise SystemExit(f"{path}: not a number: {line!r}") from None
     if not values:
         raise SystemExit(f"{path}: no values")
     return values
@@ -156,12 +219,12 @@ def read_printed(path):
 
 NOISE_GROUPS = [
     ("source", r"^rsrc"),
-    ("x1_sinks", r"xdut\.xotac\.xm15"),
+    ("x1_sinks", r"xdut\.xotac\.x[mr]15"),
     ("ota_c", r"xdut\.xotac\."),
     ("ra", r"xdut\.xrnetc\.xra"),
     ("rfb1", r"xdut\.xrnetc\.xrfb"),
     ("rnet_c_other", r"xdut\.xrnetc\."),
-    ("x2_sinks", r"xdut\.xotaf\.xm15"),
+    ("x2_sinks", r"xdut\.xotaf\.x[mr]15"),
     ("ota_f", r"xdut\.xotaf\."),
     ("rnet_f", r"xdut\.xrnetf\."),
     ("banks", r"xdut\.xbank[cf]\."),
@@ -181,6 +244,7 @@ def noise(folder):
     groups["stage_2"] = 0.0
     groups["other"] = 0.0
     total = 0.0
+    devices = {}
     for name, value in band.items():
         if not name.startswith("inoise_total") or name == "inoise_total":
             continue
@@ -189,6 +253,7 @@ def noise(folder):
             continue
         power = abs(value) ** 2 / NOISE_BAND
         total += power
+        devices[device] = devices.get(device, 0.0) + power
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, device):
                 groups[group] += power
@@ -196,45 +261,102 @@ def noise(folder):
         else:
             groups["other"] += power
     groups["stage_2"] = groups["x2_sinks"] + groups["ota_f"] + groups["rnet_f"]
+
+    # largest single devices of each OTA, sinks included
+    for ota in ("otac", "otaf"):
+        ranked = sorted(((power, device) for device, power in devices.items() if f"xdut.x{ota}." in device),
+                        reverse=True)
+        if len(ranked) < NOISE_TOP:
+            raise SystemExit(f"noise: only {len(ranked)} contributions from x{ota}")
+        for rank, (power, device) in enumerate(ranked[:NOISE_TOP], 1):
+            print(f"noise x{ota} top {rank}: {device} {np.sqrt(power) * 1e9:.2f} nV/rtHz", flush=True)
     for group, power in groups.items():
         figure(f"noise_{group}_nv", np.sqrt(power) * 1e9, "nV/rtHz")
     figure("noise_sum_nv", np.sqrt(total) * 1e9, "nV/rtHz")
 
 
+IDD_BLOCKS = ["ctrl", "rtoi", "vref", "rnetc", "bankc", "otac", "rnetf", "bankf", "otaf"]
+IDD_SUM_TOLERANCE = 0.01
+
+
 def idd(folder):
-    traces = read(folder / "idd.raw", ["time", "i(vdd)"])
+    ammeters = [f"i(va{block})" for block in IDD_BLOCKS]
+    traces = read(folder / "idd.raw", ["time", "i(vdd)", "i(vcm)"] + ammeters)
     time, current = traces["time"], -traces["i(vdd)"]
-    currents = []
+    windows, currents = [], []
     for code in CODES:
-        window = (time >= (code + 0.5) * IDD_DWELL) & (time < (code + 1) * IDD_DWELL)
-        currents.append(float(np.mean(current[window])) * 1e3)
+        windows.append((time >= (code + 0.5) * IDD_DWELL) & (time < (code + 1) * IDD_DWELL))
+        currents.append(float(np.mean(current[windows[-1]])) * 1e3)
         figure(f"idd_ma_c{code:02d}", currents[-1], "mA")
     figure("idd_ma", max(currents), "mA")
+
+    # each block's share at the code of the largest current; the shares must add up
+    worst = int(np.argmax(currents))
+    shares = {block: float(np.mean(traces[f"i(va{block})"][windows[worst]])) * 1e3 for block in IDD_BLOCKS}
+    for block, share in shares.items():
+        print(f"idd {block}: {share:.4f} mA, {100 * share / currents[worst]:.1f} % at code {worst}", flush=True)
+        figure(f"idd_{block}_ma", share, "mA")
+    if abs(sum(shares.values()) - currents[worst]) > IDD_SUM_TOLERANCE * currents[worst]:
+        raise measure.MeasureError(f"the blocks draw {sum(shares.values()):.4f} mA, the supply "
+                                   f"{currents[worst]:.4f} mA")
+
+    # DC current that the IP draws from the signal source's common mode
+    source = [float(np.mean(-traces["i(vcm)"][window])) * 1e3 for window in windows]
+    print(f"idd source common mode: {min(source):.4f} to {max(source):.4f} mA over the codes", flush=True)
+    figure("source_dc_ma", source[worst], "mA")
 
 
 STARTUP_NODES = ["v(xdut.vcmi)", "v(xdut.vcmo)", "v(xdut.pg)", "v(xdut.x1p)", "v(xdut.x1n)",
                  "v(xdut.o1p)", "v(xdut.o1n)", "v(xdut.x2p)", "v(xdut.x2n)", "v(outp)", "v(outn)"]
-RAMP_END = 10e-6
-ENABLE_RISE = 40e-6
-ENABLE_FALL = 30e-6
+ENABLE_FALL = 25e-6
+ENABLE_RISE = 35e-6
+OFF_WINDOW = 2e-6
+X_BAND = 0.025
+CM_BAND = 0.040
+IDD_BAND = 0.10
+
+
+def startup_targets(traces, vdd, idd_op):
+    """Signals judged after each start, with their target and band: (label, signal, target, band)."""
+    signals = [("vcmi", traces["v(xdut.vcmi)"], vdd / 10, 0.01 * vdd / 10)]
+    for node in ("x1p", "x1n", "x2p", "x2n"):
+        signals.append((node, traces[f"v(xdut.{node})"], vdd / 10, X_BAND))
+    signals.append(("vcmo", traces["v(xdut.vcmo)"], vdd / 2, CM_BAND))
+    signals.append(("o1 common mode", 0.5 * (traces["v(xdut.o1p)"] + traces["v(xdut.o1n)"]), vdd / 2, CM_BAND))
+    signals.append(("output common mode", common_mode(traces), vdd / 2, CM_BAND))
+    signals.append(("supply current", -traces["i(vdd)"], idd_op, IDD_BAND * abs(idd_op)))
+    return signals
 
 
 def startup(folder):
-    traces = read(folder / "startup.raw", ["time"] + STARTUP_NODES)
+    traces = read(folder / "startup.raw", ["time", "i(vdd)"] + STARTUP_NODES)
+    printed = read_printed(folder / "startup_op.txt")
+    if "idd_op" not in printed:
+        raise SystemExit(f"{folder / 'startup_op.txt'}: no idd_op")
+    idd_op = -printed["idd_op"]
+    vdd = supply()
     time = traces["time"]
-    band = 0.01 * supply()
+    if idd_op <= 0:
+        raise measure.MeasureError(f"the operating point draws {idd_op * 1e3:.4g} mA from the supply")
+    print(f"startup operating point: {idd_op * 1e3:.4f} mA", flush=True)
+
+    # each start is judged against fixed bands that a dead or latched circuit misses
     worst = 0.0
-    for start, stop, event in ((RAMP_END, ENABLE_FALL, "ramp"), (ENABLE_RISE, time[-1], "enable")):
+    for event, start, stop in (("ramp", 0.0, ENABLE_FALL), ("enable", ENABLE_RISE, time[-1])):
         window = (time >= start) & (time <= stop)
-        for node in STARTUP_NODES:
-            signal = traces[node][window]
-            final = measure.final_value(time[window], signal, window=0.1)
-            outside = np.nonzero(np.abs(signal - final) > band)[0]
-            settled = 0.0 if len(outside) == 0 else time[window][min(outside[-1] + 1, len(signal) - 1)] - start
-            if len(outside) and outside[-1] >= int(0.9 * len(signal)):
-                raise SystemExit(f"{node} has not settled after the {event}")
-            worst = max(worst, settled)
-            print(f"startup {event} {node}: {settled * 1e6:.2f} us", flush=True)
+        for label, signal, target, band in startup_targets(traces, vdd, idd_op):
+            try:
+                arrival = measure.time_into_band(time[window], signal[window], target, band, start)
+            except measure.MeasureError as error:
+                raise measure.MeasureError(f"{label} after the {event}: {error}") from None
+            worst = max(worst, arrival)
+            print(f"startup {event} {label}: {arrival * 1e6:.2f} us", flush=True)
+
+    # supply current with EN low: the bias must be off
+    off = (time >= ENABLE_RISE - OFF_WINDOW) & (time < ENABLE_RISE)
+    if np.count_nonzero(off) < 2:
+        raise measure.MeasureError("no samples with EN low")
+    figure("idd_off_ua", float(np.mean(-traces["i(vdd)"][off])) * 1e6, "uA")
     figure("startup_us", worst * 1e6, "us")
 
 
@@ -306,7 +428,11 @@ def main(argv=None):
     if not args.dir:
         parser.error("no run folder: set SIGNOFF_DIR or give --dir")
     print(f"post-processing {args.bench} in {args.dir}", flush=True)
-    BENCHES[args.bench](Path(args.dir))
+    try:
+        BENCHES[args.bench](Path(args.dir))
+    except (measure.MeasureError, RawError) as error:
+        print(f"{args.bench}: {error}", file=sys.stderr, flush=True)
+        return 1
     return 0
 
 

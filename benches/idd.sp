@@ -1,5 +1,6 @@
 atrpga idd: supply current at each code
-.include benches/atrpga_bench.spi
+* each block's supply behind its own 0 V ammeter
+.include benches/atrpga_bench_idd.spi
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
 
@@ -16,8 +17,8 @@ venable enable 0 dc {vdd}
 
 .control
 set num_threads=1
-save i(vdd)
+save i(vdd) i(vcm) i(vactrl) i(vartoi) i(vavref) i(varnetc) i(vabankc) i(vaotac) i(varnetf) i(vabankf) i(vaotaf)
 tran 5n 15u
-write idd.raw i(vdd)
+write idd.raw i(vdd) i(vcm) i(vactrl) i(vartoi) i(vavref) i(varnetc) i(vabankc) i(vaotac) i(varnetf) i(vabankf) i(vaotaf)
 .endc
 .end

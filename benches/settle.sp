@@ -1,4 +1,4 @@
-atrpga settle: code change from -12 to +16 dB with 30 mV DC input
+atrpga settle: code change -12 to +16 dB and back with 30 mV DC input
 .include benches/atrpga_bench.spi
 vdd vdd 0 {vdd}
 vddb vddb 0 {vdd}
@@ -7,17 +7,17 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 15m
 vinn sn cm dc -15m
 
-* code 0 until 3 us, then code 14 (bits 1, 2, 3 rise together)
+* code 0 until 3 us, code 14 from 3 us to 6 us, then code 0 (bits 1, 2, 3 move together)
 vcode0 code0 0 dc 0
-vcode1 code1 0 pwl(0 0 3u 0 3.0002u {vdd})
-vcode2 code2 0 pwl(0 0 3u 0 3.0002u {vdd})
-vcode3 code3 0 pwl(0 0 3u 0 3.0002u {vdd})
+vcode1 code1 0 pwl(0 0 3u 0 3.0002u {vdd} 6u {vdd} 6.0002u 0)
+vcode2 code2 0 pwl(0 0 3u 0 3.0002u {vdd} 6u {vdd} 6.0002u 0)
+vcode3 code3 0 pwl(0 0 3u 0 3.0002u {vdd} 6u {vdd} 6.0002u 0)
 venable enable 0 dc {vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n)
-tran 1n 6u
-write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n)
+save v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankc.steer4p) v(xdut.xbankc.steer1p) v(xdut.xbankf.steer2p)
+tran 1n 9u
+write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankc.steer4p) v(xdut.xbankc.steer1p) v(xdut.xbankf.steer2p)
 .endc
 .end

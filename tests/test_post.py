@@ -1,0 +1,175 @@
+"""Tests of the bench post-processing on waveforms with known answers."""
+
+import math
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atrpga import measure, post
+
+CASES = Path(__file__).parent / "cases"
+
+
+def simulate(tmp_path, deck, **params):
+    """Run a waveform deck of tests/cases with some of its .param values replaced."""
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    text = (CASES / deck).read_text()
+    for name, value in params.items():
+        text, count = re.subn(rf"(^\.param .*?\b{name}=)\S+", rf"\g<1>{value}", text, count=1, flags=re.M)
+        assert count == 1, f"no parameter {name} in {deck}"
+    (tmp_path / deck).write_text(text)
+    print(f"simulating {deck} with {params or 'its own values'}")
+    subprocess.run(["ngspice", "-b", deck], cwd=tmp_path, check=True, capture_output=True)
+    return tmp_path
+
+
+def figures(output):
+    return {match[1]: float(match[2]) for match in re.finditer(r"^(\w+) = (\S+)", output, re.M)}
+
+
+def run_post(bench, folder, capsys):
+    status = post.main([bench, "--dir", str(folder)])
+    captured = capsys.readouterr()
+    return status, figures(captured.out), captured.err
+
+
+# start-up
+
+@pytest.fixture
+def vdd_12(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.2")
+
+
+def test_startup_of_a_live_circuit(tmp_path, capsys, vdd_12):
+    status, found, _ = run_post("startup", simulate(tmp_path, "startup_waves.sp"), capsys)
+    assert status == 0
+    # vcmi is the slowest: 1 % band, tau 2 us after EN
+    assert found["startup_us"] == pytest.approx(2.0 * math.log(100), rel=0.01)
+    assert found["idd_off_ua"] == pytest.approx(2.0, rel=0.01)
+
+
+def test_startup_picks_the_slower_start_in_either_order(tmp_path, capsys, vdd_12):
+    status, found, _ = run_post("startup", simulate(tmp_path, "startup_waves.sp", tau_ramp="3u", tau_enable="1u"),
+                                capsys)
+    assert status == 0
+    assert found["startup_us"] == pytest.approx(3.0 * math.log(100), rel=0.01)
+
+
+@pytest.mark.parametrize("case, params, message", [
+    ("never starts, pg at VDD", {"ramp_on": 0, "enable_on": 0, "pg_high": 1}, "vcmi after the ramp"),
+    ("latched X nodes", {"x_scale": 2.5}, "x1p after the ramp"),
+    ("no restart after EN", {"enable_on": 0}, "after the enable"),
+    ("dead at the operating point too", {"ramp_on": 0, "enable_on": 0, "op_on": 0}, "operating point"),
+])
+def test_startup_of_a_dead_circuit_fails(tmp_path, capsys, vdd_12, case, params, message):
+    status, found, error = run_post("startup", simulate(tmp_path, "startup_waves.sp", **params), capsys)
+    assert status == 1, case
+    assert "startup_us" not in found
+    assert message in error
+
+
+def test_startup_current_off_the_operating_point_fails(tmp_path, capsys, vdd_12):
+    # the operating point says 3 mA but the run settles at 2 mA
+    folder = simulate(tmp_path, "startup_waves.sp", idd="2m")
+    (folder / "startup_op.txt").write_text("idd_op = -3.0e-03\npg_op = 0.5\n")
+    status, _, error = run_post("startup", folder, capsys)
+    assert status == 1
+    assert "supply current" in error
+
+
+def test_startup_without_its_operating_point_fails(tmp_path, capsys, vdd_12):
+    folder = simulate(tmp_path, "startup_waves.sp")
+    (folder / "startup_op.txt").write_text("idd_op = garbled\n")
+    with pytest.raises(SystemExit):
+        post.main(["startup", "--dir", str(folder)])
+
+
+def test_time_into_band():
+    time = np.linspace(0, 10e-6, 10001)
+    signal = 0.12 * (1 - np.exp(-time / 1e-6))
+    assert measure.time_into_band(time, signal, 0.12, 0.0012, 0.0) == pytest.approx(1e-6 * math.log(100), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.time_into_band(time, signal, 0.24, 0.0012, 0.0)
+
+
+# code change
+
+@pytest.fixture
+def vdd_108(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDD", "1.08")
+
+
+def test_settle_of_a_known_response(tmp_path, capsys, vdd_108):
+    status, found, _ = run_post("settle", simulate(tmp_path, "settle_waves.sp"), capsys)
+    assert status == 0
+    low, high = 0.030 * 10 ** (-12 / 20), 0.030 * 10 ** (16 / 20)
+    assert found["settle_us"] == pytest.approx(0.1 * math.log((high - low) / (0.01 * high)), rel=0.02)
+    assert found["settle_down_us"] == pytest.approx(0.1 * math.log((high - low) / (0.01 * low)), rel=0.02)
+    assert found["cm_excursion_mv"] == pytest.approx(20, rel=0.01)
+    assert found["cm_excursion_down_mv"] == pytest.approx(30, rel=0.01)
+    assert found["pg_excursion_mv"] == pytest.approx(8, rel=0.01)
+    assert found["steer_lead_ns"] == pytest.approx(0.3, abs=0.02)
+    assert found["steer_gap_ns"] == 0
+
+
+def test_settle_picks_the_worse_direction_in_either_order(tmp_path, capsys, vdd_108):
+    folder = simulate(tmp_path, "settle_waves.sp", lag_up="0.6n", lag_down="0.2n", pg_up="0.009", pg_down="0.004")
+    status, found, _ = run_post("settle", folder, capsys)
+    assert status == 0
+    assert found["steer_lead_ns"] == pytest.approx(0.2, abs=0.02)
+    assert found["pg_excursion_mv"] == pytest.approx(9, rel=0.01)
+
+
+def test_settle_finds_a_steering_gap(tmp_path, capsys, vdd_108):
+    status, found, _ = run_post("settle", simulate(tmp_path, "settle_waves.sp", lag_down="-0.4n"), capsys)
+    assert status == 0
+    assert found["steer_lead_ns"] == pytest.approx(-0.4, abs=0.02)
+    assert found["steer_gap_ns"] == pytest.approx(0.4, abs=0.02)
+
+
+@pytest.mark.parametrize("gain_up", ["0", "0.5", "-1"])
+def test_settle_of_a_code_that_never_arrives_fails(tmp_path, capsys, vdd_108, gain_up):
+    # 0: the banks never see the code; 0.5: 6 dB short; -1: the wrong sign
+    status, found, error = run_post("settle", simulate(tmp_path, "settle_waves.sp", gain_up=gain_up), capsys)
+    assert status == 1
+    assert "settle_us" not in found
+    assert "level" in error
+
+
+def test_check_level():
+    assert measure.check_level(0.189, 0.1893, 2.0) == pytest.approx(-0.014, abs=0.01)
+    for value in (0.0945, 0.0, -0.189, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.check_level(value, 0.1893, 2.0)
+
+
+def test_steering_lead_in_both_directions():
+    time = np.linspace(0, 10e-9, 10001)
+    falling = np.clip(1 - (time - 2e-9) / 1e-9, 0, 1)
+    rising = np.clip((time - 2.5e-9) / 1e-9, 0, 1)
+    lead, _, _ = measure.steering_lead(time, falling, rising, 0.5, 1e-9, 9e-9)
+    assert lead == pytest.approx(0.5e-9, abs=1e-12)
+    lead, _, _ = measure.steering_lead(time, rising, falling, 0.5, 1e-9, 9e-9)
+    assert lead == pytest.approx(0.5e-9, abs=1e-12)
+    late = np.clip(1 - (time - 3e-9) / 1e-9, 0, 1)
+    lead, _, _ = measure.steering_lead(time, late, rising, 0.5, 1e-9, 9e-9)
+    assert lead == pytest.approx(-0.5e-9, abs=1e-12)
+    assert measure.both_high_time(time, late, rising, 0.5, 1e-9, 9e-9) == pytest.approx(0.5e-9, abs=2e-12)
+    with pytest.raises(measure.MeasureError):
+        measure.steering_lead(time, falling, falling, 0.5, 1e-9, 9e-9)
+
+
+# loop sign
+
+def test_phase_margin_rejects_positive_feedback():
+    freq = np.logspace(0, 10, 2001)
+    loop = -1000 / ((1 + 1j * freq / 1e3) * (1 + 1j * freq / 10e6))
+    with pytest.raises(measure.MeasureError, match="not negative feedback"):
+        measure.phase_margin(freq, loop)
+    margin, _ = measure.phase_margin(freq, -loop)
+    assert 0 < margin < 90
