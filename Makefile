@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl demo test pytest signoff pending clean
+.PHONY: all tables ctrl demo test pytest signoff pending crossings clean
 
 all: tables ctrl demo
 
@@ -58,6 +58,22 @@ signoff: ctrl
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
+
+# corner crossings, outside CI: the short benches at the corners of crossings/, failures kept
+CROSSING_CORNERS := x_ss_cold x_ff_hot_low x_ss_rc_low x_ff_rc_high
+CROSSING_BENCHES := gain settle startup
+CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)_$(corner).log))
+
+crossings: $(CROSSING_LOGS)
+	@for log in $(CROSSING_LOGS); do echo "== $$log"; grep -E "^(row|exit)|: [a-z_]+=" $$log; done \
+		| tee build/crossings/summary.txt
+
+build/crossings/%.log: ctrl
+	@mkdir -p build/crossings
+	@bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
+		echo "signoff sim $$bench at $$corner"; \
+		$(SIGNOFF) sim crossings/atrpga_crossings.toml $$bench --corner $$corner > $@.part 2>&1; \
+		echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:
 	rm -rf build
