@@ -72,7 +72,8 @@ build/crossings/%.log: ctrl
 	@mkdir -p build/crossings
 	@bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
 		echo "signoff sim $$bench at $$corner"; \
-		$(SIGNOFF) sim crossings/atrpga_crossings.toml $$bench --corner $$corner > $@.part 2>&1; \
+		$(SIGNOFF) sim crossings/atrpga_crossings.toml $$bench --corner $$corner --out build/crossings/$* \
+			> $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
 
 clean:

@@ -23,6 +23,7 @@ NOISE_BAND = 0.02e6
 NOISE_TOP = 5
 YIELD_OFFSET_MV = 8.0
 YIELD_CM_MV = 40.0
+YIELD_WINDOW = 0.5e-6
 
 
 def figure(name, value, unit=""):
@@ -190,9 +191,12 @@ def lvyield(folder):
     idle = read(folder / "lvyield.raw", ["time", "v(outp)", "v(outn)"])
     small_signal = read(folder / "lvyield_ac.raw", ["frequency", "v(outp)", "v(outn)"])
     gain_linear = float(np.abs(differential(small_signal))[0])
-    output = measure.final_value(idle["time"], differential(idle), window=0.1)
+    window = YIELD_WINDOW / (idle["time"][-1] - idle["time"][0])
+    if not 0 < window <= 0.5:
+        raise measure.MeasureError("the idle record is shorter than twice its final window")
+    output = measure.final_value(idle["time"], differential(idle), window=window)
     offset_mv = output / gain_linear * 1e3
-    cm_error_mv = (measure.final_value(idle["time"], common_mode(idle), window=0.1) - supply() / 2) * 1e3
+    cm_error_mv = (measure.final_value(idle["time"], common_mode(idle), window=window) - supply() / 2) * 1e3
     figure("gain_db", 20 * np.log10(gain_linear), "dB")
     figure("offset_mv", offset_mv, "mV")
     figure("cm_error_mv", cm_error_mv, "mV")

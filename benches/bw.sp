@@ -8,9 +8,9 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
-* Newton with more iterations, then source stepping, finds each operating point here
-* several times faster than gmin stepping; KLU suits this size
-.option klu itl1=500 gminsteps=0
+* Newton from the initial guess fails here, so go straight to source stepping; that
+* halves each operating point and finds the same one. KLU suits this size.
+.option klu noopiter gminsteps=0
 
 .control
 set num_threads=1

@@ -14,10 +14,15 @@ vcode2 code2 0 dc {vdd}
 vcode3 code3 0 dc {vdd}
 venable enable 0 dc {vdd}
 
+* Newton from the initial guess fails here, so go straight to source stepping; KLU suits
+* this size. The idle output is flat to 1 uV from the operating point on, so 1.5 us of
+* transient shows the settled values.
+.option klu noopiter gminsteps=0
+
 .control
 set num_threads=1
 save v(outp) v(outn)
-tran 5n 5u
+tran 5n 1.5u
 write lvyield.raw v(outp) v(outn)
 ac lin 1 100k 100k
 write lvyield_ac.raw v(outp) v(outn)

@@ -34,9 +34,9 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
-* Newton with more iterations, then source stepping, finds each operating point here
-* several times faster than gmin stepping; KLU suits this size
-.option klu itl1=500 gminsteps=0
+* Newton from the initial guess fails here, so go straight to source stepping; that
+* halves each operating point and finds the same one. KLU suits this size.
+.option klu noopiter gminsteps=0
 
 .control
 set num_threads=1
@@ -45,9 +45,15 @@ let vddval = @vdd[dc]
 * keep only the probed vectors, and drop each plot once written, to bound memory
 save v(xdut_o1pd) v(xdut_o1nd) v(xdut_o1p) v(xdut_o1n) v(xdut_k1p) v(xdut_k1n) v(xdut_x1p) v(xdut_x1n) v(xdut_o2pd) v(xdut_o2nd) v(outp) v(outn) v(xdut_k2p) v(xdut_k2n) v(xdut_x2p) v(xdut_x2n) v(xdut_pgd) v(xdut_pg) v(xdut_vcmo) v(xdut_vsense) i(vp1p) i(vp1n) i(vk1p) i(vk1n) i(vp2p) i(vp2n) i(vk2p) i(vk2n) i(vpg) i(vvr)
 
+* codes of this run, and whether it measures the references; benches/pm_parts.py sets these
+* to split the bench into parts that run side by side
+let code_first = 0
+let code_last = 14
+let references = 1
+
 * every loop at every code
-let code = 0
-while code < 15
+let code = code_first
+while code <= code_last
   let bit0 = (code - 2*floor(code/2)) * vddval
   let bit1 = (floor(code/2) - 2*floor(code/4)) * vddval
   let bit2 = (floor(code/4) - 2*floor(code/8)) * vddval
@@ -100,7 +106,8 @@ while code < 15
   let code = code + 1
 end
 
-* references, at code 14
+* references, at the last code
+if references
 alter vpg acmag = 1
 ac dec 8 100 1g
 write pm_rtoi_v.raw v(xdut_pgd) v(xdut_pg)
@@ -121,5 +128,6 @@ ac dec 8 100 1g
 write pm_vref_i.raw i(vvr)
 destroy all
 alter ivr acmag = 0
+end
 .endc
 .end
