@@ -139,7 +139,7 @@ def settle(folder):
     level = supply() / 2
     bounds = [step for _, step, _, _ in SETTLE_STEPS] + [time[-1]]
     pg_worst = 0.0
-    leads, gaps, skews = [], [], []
+    leads, gaps, make_skews, break_skews = [], [], [], []
     for index, (suffix, step, code_from, code_to) in enumerate(SETTLE_STEPS):
         window = (time >= (bounds[index - 1] if index else 0.0)) & (time <= bounds[index + 1])
         segment_time = time[window]
@@ -176,7 +176,8 @@ def settle(folder):
             print(f"settle{suffix} {gate[2:-1]}/{gate_bar[2:-1]}: falling edge {(fall - step) * 1e9:.2f} ns, "
                   f"rising edge {(rise - step) * 1e9:.2f} ns, lead {lead * 1e9:.2f} ns, "
                   f"both off {gap * 1e9:.2f} ns", flush=True)
-        skews += [max(falls) - min(falls), max(rises) - min(rises)]
+        make_skews.append(max(falls) - min(falls))
+        break_skews.append(max(rises) - min(rises))
         for node in STEER_NODES:
             rise_mv = (np.max(traces[node][(time >= step) & (time <= step + STEER_WINDOW)])
                        - np.interp(step, time, traces[node])) * 1e3
@@ -184,7 +185,8 @@ def settle(folder):
     figure("pg_excursion_mv", pg_worst, "mV")
     figure("steer_lead_ns", min(leads) * 1e9, "ns")
     figure("steer_gap_ns", max(gaps) * 1e9, "ns")
-    figure("select_skew_ns", max(skews) * 1e9, "ns")
+    figure("select_skew_ns", max(make_skews) * 1e9, "ns")
+    figure("break_skew_ns", max(break_skews) * 1e9, "ns")
 
 
 def lvyield(folder):
@@ -236,18 +238,9 @@ NOISE_GROUPS = [
 ]
 
 
-def noise(folder):
-    spectrum = read(folder / "noise_spectrum.raw", ["frequency", "inoise_spectrum"])
-    density = np.interp(np.log10(NOISE_HZ), np.log10(spectrum["frequency"]),
-                        np.abs(spectrum["inoise_spectrum"]))
-    figure("vn_nv", density * 1e9, "nV/rtHz")
-
-    # group the input-referred contributions of the 1 MHz band by block
-    band = read_printed(folder / "noise_band.txt")
-    groups = {name: 0.0 for name, _ in NOISE_GROUPS}
-    groups["stage_2"] = 0.0
-    groups["other"] = 0.0
-    total = 0.0
+def noise_contributions(band):
+    """Noise power of each device and of each block group from a 'print all' of the band."""
+    groups = {name: 0.0 for name, _ in NOISE_GROUPS} | {"other": 0.0}
     devices = {}
     for name, value in band.items():
         if not name.startswith("inoise_total") or name == "inoise_total":
@@ -256,7 +249,6 @@ def noise(folder):
         if re.search(r"(_thermal|_1overf|\.1overf|\.id|\.ig[bds]|\.rb\w\w|\.r[dsg])$", device):
             continue
         power = abs(value) ** 2 / NOISE_BAND
-        total += power
         devices[device] = devices.get(device, 0.0) + power
         for group, pattern in NOISE_GROUPS:
             if re.search(pattern, device):
@@ -264,23 +256,48 @@ def noise(folder):
                 break
         else:
             groups["other"] += power
+    if not devices:
+        raise measure.MeasureError("no device contributions in the noise band")
     groups["stage_2"] = groups["x2_sinks"] + groups["ota_f"] + groups["rnet_f"]
+    return groups, devices
+
+
+def largest(devices, prefix, count=NOISE_TOP):
+    """The count largest device powers whose names hold an instance path, largest first."""
+    ranked = sorted(((power, device) for device, power in devices.items() if prefix in device), reverse=True)
+    if len(ranked) < count:
+        raise measure.MeasureError(f"only {len(ranked)} contributions under {prefix}")
+    return [(device, power) for power, device in ranked[:count]]
+
+
+def noise(folder):
+    spectrum = read(folder / "noise_spectrum.raw", ["frequency", "inoise_spectrum"])
+    density = np.interp(np.log10(NOISE_HZ), np.log10(spectrum["frequency"]),
+                        np.abs(spectrum["inoise_spectrum"]))
+    figure("vn_nv", density * 1e9, "nV/rtHz")
+
+    # group the input-referred contributions of the 1 MHz band by block
+    groups, devices = noise_contributions(read_printed(folder / "noise_band.txt"))
 
     # largest single devices of each OTA, sinks included
     for ota in ("otac", "otaf"):
-        ranked = sorted(((power, device) for device, power in devices.items() if f"xdut.x{ota}." in device),
-                        reverse=True)
-        if len(ranked) < NOISE_TOP:
-            raise SystemExit(f"noise: only {len(ranked)} contributions from x{ota}")
-        for rank, (power, device) in enumerate(ranked[:NOISE_TOP], 1):
+        for rank, (device, power) in enumerate(largest(devices, f"xdut.x{ota}."), 1):
             print(f"noise x{ota} top {rank}: {device} {np.sqrt(power) * 1e9:.2f} nV/rtHz", flush=True)
     for group, power in groups.items():
         figure(f"noise_{group}_nv", np.sqrt(power) * 1e9, "nV/rtHz")
-    figure("noise_sum_nv", np.sqrt(total) * 1e9, "nV/rtHz")
+    figure("noise_sum_nv", np.sqrt(sum(devices.values())) * 1e9, "nV/rtHz")
 
 
 IDD_BLOCKS = ["ctrl", "rtoi", "vref", "rnetc", "bankc", "otac", "rnetf", "bankf", "otaf"]
 IDD_SUM_TOLERANCE = 0.01
+
+
+def block_shares(traces, window, total_ma):
+    """Mean current of each block's ammeter in mA over the window; the shares must add up."""
+    shares = {block: float(np.mean(traces[f"i(va{block})"][window])) * 1e3 for block in IDD_BLOCKS}
+    if abs(sum(shares.values()) - total_ma) > IDD_SUM_TOLERANCE * total_ma:
+        raise measure.MeasureError(f"the blocks draw {sum(shares.values()):.4f} mA, the supply {total_ma:.4f} mA")
+    return shares
 
 
 def idd(folder):
@@ -294,15 +311,11 @@ def idd(folder):
         figure(f"idd_ma_c{code:02d}", currents[-1], "mA")
     figure("idd_ma", max(currents), "mA")
 
-    # each block's share at the code of the largest current; the shares must add up
+    # each block's share at the code of the largest current
     worst = int(np.argmax(currents))
-    shares = {block: float(np.mean(traces[f"i(va{block})"][windows[worst]])) * 1e3 for block in IDD_BLOCKS}
-    for block, share in shares.items():
+    for block, share in block_shares(traces, windows[worst], currents[worst]).items():
         print(f"idd {block}: {share:.4f} mA, {100 * share / currents[worst]:.1f} % at code {worst}", flush=True)
         figure(f"idd_{block}_ma", share, "mA")
-    if abs(sum(shares.values()) - currents[worst]) > IDD_SUM_TOLERANCE * currents[worst]:
-        raise measure.MeasureError(f"the blocks draw {sum(shares.values()):.4f} mA, the supply "
-                                   f"{currents[worst]:.4f} mA")
 
     # DC current that the IP draws from the signal source's common mode
     source = [float(np.mean(-traces["i(vcm)"][window])) * 1e3 for window in windows]

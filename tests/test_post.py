@@ -125,6 +125,14 @@ def test_settle_picks_the_worse_direction_in_either_order(tmp_path, capsys, vdd_
     assert found["pg_excursion_mv"] == pytest.approx(9, rel=0.01)
 
 
+def test_settle_finds_a_late_group(tmp_path, capsys, vdd_108):
+    status, found, _ = run_post("settle", simulate(tmp_path, "settle_waves.sp", late="0.7n"), capsys)
+    assert status == 0
+    assert found["select_skew_ns"] == pytest.approx(0.7, abs=0.02)
+    assert found["break_skew_ns"] == pytest.approx(0.7, abs=0.02)
+    assert found["steer_lead_ns"] == pytest.approx(0.3, abs=0.02)
+
+
 def test_settle_finds_a_steering_gap(tmp_path, capsys, vdd_108):
     status, found, _ = run_post("settle", simulate(tmp_path, "settle_waves.sp", lag_down="-0.4n"), capsys)
     assert status == 0
@@ -173,3 +181,56 @@ def test_phase_margin_rejects_positive_feedback():
         measure.phase_margin(freq, loop)
     margin, _ = measure.phase_margin(freq, -loop)
     assert 0 < margin < 90
+
+
+# noise groups
+
+def band_of(contributions):
+    """A noise band print as read_printed gives it: input-referred rms over the 20 kHz band."""
+    band = {"inoise_total": 1.0}
+    for device, density in contributions.items():
+        band[f"inoise_total.{device}"] = density * np.sqrt(post.NOISE_BAND)
+    return band
+
+
+def test_noise_groups_put_the_sink_resistors_with_the_sinks():
+    groups, _ = post.noise_contributions(band_of({
+        "xdut.xotac.xm15p.msky130_fd_pr__nfet_01v8_lvt": 30e-9,
+        "xdut.xotac.xr15p.xr1": 40e-9,
+        "xdut.xotac.xm1p.msky130_fd_pr__pfet_01v8_lvt": 12e-9,
+        "xdut.xotaf.xr15n.xr1": 5e-9,
+        "rsrcp": 6.4e-9}))
+    assert np.sqrt(groups["x1_sinks"]) == pytest.approx(50e-9, rel=1e-6)
+    assert np.sqrt(groups["ota_c"]) == pytest.approx(12e-9, rel=1e-6)
+    assert np.sqrt(groups["x2_sinks"]) == pytest.approx(5e-9, rel=1e-6)
+    assert np.sqrt(groups["stage_2"]) == pytest.approx(5e-9, rel=1e-6)
+    assert np.sqrt(groups["source"]) == pytest.approx(6.4e-9, rel=1e-6)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_largest_devices_in_either_order(order):
+    densities = [9e-9, 3e-9, 7e-9, 1e-9, 5e-9, 4e-9, 8e-9][::order]
+    contributions = {f"xdut.xotaf.xm{index}": value for index, value in enumerate(densities)}
+    contributions["xdut.xotac.xm1"] = 20e-9
+    _, devices = post.noise_contributions(band_of(contributions))
+    top = post.largest(devices, "xdut.xotaf.")
+    assert [np.sqrt(power) for _, power in top] == pytest.approx([9e-9, 8e-9, 7e-9, 5e-9, 4e-9], rel=1e-6)
+    with pytest.raises(measure.MeasureError):
+        post.largest(devices, "xdut.xotac.")
+
+
+def test_noise_band_without_devices_fails():
+    with pytest.raises(measure.MeasureError):
+        post.noise_contributions({"inoise_total": 1e-6, "onoise_total": 1e-5})
+
+
+# supply shares
+
+def test_block_shares_add_up():
+    window = np.ones(10, dtype=bool)
+    shares = {block: 0.1 * (index + 1) for index, block in enumerate(post.IDD_BLOCKS)}
+    traces = {f"i(va{block})": np.full(10, value * 1e-3) for block, value in shares.items()}
+    found = post.block_shares(traces, window, sum(shares.values()))
+    assert found == pytest.approx(shares)
+    with pytest.raises(measure.MeasureError):
+        post.block_shares(traces, window, 1.1 * sum(shares.values()))

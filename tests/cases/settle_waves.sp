@@ -3,8 +3,9 @@ code-change waveforms of a circuit with known settling, for the settle measureme
 * settles with time constant tau; gain_up scales the +16 dB level (0 for a code that never
 * arrives). Each steering gate falls over fall_time from the code edge and its partner rises
 * lag_up (at 3 us) or lag_down (at 6 us) later; a negative lag makes a gap with both gates high.
-* The common mode and pg bump for 0.2 us after each edge. The tests rewrite the .param line.
-.param vdd=1.08 tau=100n gain_up=1 lag_up=0.3n lag_down=0.5n fall_time=1n cm_up=0.02 cm_down=0.03 pg_up=0.005 pg_down=0.008
+* Group tc3 switches late after the others. The common mode and pg bump for 0.2 us after
+* each edge. The tests rewrite the .param line.
+.param vdd=1.08 tau=100n gain_up=1 lag_up=0.3n lag_down=0.5n fall_time=1n cm_up=0.02 cm_down=0.03 pg_up=0.005 pg_down=0.008 late=0
 .param low={0.030*10**(-12/20)} high={0.030*10**(16/20)*gain_up}
 .func level(t) {t < 3u ? low : (t < 6u ? high + (low - high)*exp(-(t-3u)/tau) : low + (high - low)*exp(-(t-6u)/tau))}
 .func bump_up(t) {t > 3u && t < 3.2u ? 1 : 0}
@@ -26,11 +27,11 @@ bsteerf xdut.xbankf.steer2p 0 v = {0.6}
 btc0 xdut.tc0 0 v = {vdd*down_edge(time)}
 btc1 xdut.tc1 0 v = {vdd*down_edge(time)}
 btc2 xdut.tc2 0 v = {vdd*down_edge(time)}
-btc3 xdut.tc3 0 v = {vdd*down_edge(time)}
+btc3 xdut.tc3 0 v = {vdd*down_edge(time-late)}
 btcb0 xdut.tcb0 0 v = {vdd*up_edge(time)}
 btcb1 xdut.tcb1 0 v = {vdd*up_edge(time)}
 btcb2 xdut.tcb2 0 v = {vdd*up_edge(time)}
-btcb3 xdut.tcb3 0 v = {vdd*up_edge(time)}
+btcb3 xdut.tcb3 0 v = {vdd*up_edge(time-late)}
 btf0 xdut.tf0 0 v = {vdd*down_edge(time)}
 btf1 xdut.tf1 0 v = {vdd*down_edge(time)}
 btfb0 xdut.tfb0 0 v = {vdd*up_edge(time)}
