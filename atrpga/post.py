@@ -126,7 +126,8 @@ SETTLE_LEVEL_DB = 3.0
 STEER_WINDOW = 50e-9
 STEER_PAIRS = [(f"v(xdut.tc{n})", f"v(xdut.tcb{n})") for n in range(4)] + \
               [(f"v(xdut.tf{n})", f"v(xdut.tfb{n})") for n in range(2)]
-STEER_NODES = ["v(xdut.xbankc.steer4p)", "v(xdut.xbankc.steer1p)", "v(xdut.xbankf.steer2p)"]
+# the fine bank's steering nodes only: the coarse bank is drawn, and its inner nets are not ports
+STEER_NODES = ["v(xdut.xbankf.steer1p)", "v(xdut.xbankf.steer2p)"]
 
 
 def settle(folder):

@@ -16,8 +16,8 @@ venable enable 0 dc {vdd}
 
 .control
 set num_threads=1
-save v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankc.steer4p) v(xdut.xbankc.steer1p) v(xdut.xbankf.steer2p)
+save v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankf.steer1p) v(xdut.xbankf.steer2p)
 tran 1n 9u
-write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankc.steer4p) v(xdut.xbankc.steer1p) v(xdut.xbankf.steer2p)
+write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankf.steer1p) v(xdut.xbankf.steer2p)
 .endc
 .end

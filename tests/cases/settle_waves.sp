@@ -19,9 +19,8 @@ bon outn 0 v = {vdd/2 + cm_up*bump_up(time) - cm_down*bump_down(time) - level(ti
 bpg xdut.pg 0 v = {0.45 - pg_up*bump_up(time) - pg_down*bump_down(time)}
 bo1p xdut.o1p 0 v = {vdd/2}
 bo1n xdut.o1n 0 v = {vdd/2}
-bsteer4 xdut.xbankc.steer4p 0 v = {0.6}
-bsteer1 xdut.xbankc.steer1p 0 v = {0.6}
-bsteerf xdut.xbankf.steer2p 0 v = {0.6}
+bsteer1 xdut.xbankf.steer1p 0 v = {0.6}
+bsteer2 xdut.xbankf.steer2p 0 v = {0.6}
 
 * every group on at code 0 and off at code 14: tc falls first and tcb rises lag later, and back
 btc0 xdut.tc0 0 v = {vdd*down_edge(time)}
@@ -40,7 +39,7 @@ btfb1 xdut.tfb1 0 v = {vdd*up_edge(time)}
 .control
 set num_threads=1
 tran 0.1n 9u 0 0.1n
-write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankc.steer4p) v(xdut.xbankc.steer1p) v(xdut.xbankf.steer2p)
+write settle.raw v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankf.steer1p) v(xdut.xbankf.steer2p)
 quit
 .endc
 .end
