@@ -123,7 +123,7 @@ def function(folder):
 SETTLE_STEPS = (("", 3e-6, 0, 14), ("_down", 6e-6, 14, 0))
 SETTLE_INPUT = 0.030
 SETTLE_LEVEL_DB = 3.0
-STEER_WINDOW = 50e-9
+STEER_WINDOW = 200e-9
 STEER_PAIRS = [(f"v(xdut.tc{n})", f"v(xdut.tcb{n})") for n in range(4)] + \
               [(f"v(xdut.tf{n})", f"v(xdut.tfb{n})") for n in range(2)]
 # the fine bank's steering nodes only: the coarse bank is drawn, and its inner nets are not ports
