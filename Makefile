@@ -65,7 +65,7 @@ CROSSING_BENCHES := gain settle startup
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)_$(corner).log))
 
 crossings: $(CROSSING_LOGS)
-	@for log in $(CROSSING_LOGS); do echo "== $$log"; grep -E "^(row|exit)|: [a-z_]+=" $$log; done \
+	@for log in $(CROSSING_LOGS); do echo "== $$log"; grep -E "^(row|exit)|: [a-z][a-z0-9_]*=" $$log; done \
 		| tee build/crossings/summary.txt
 
 build/crossings/%.log: ctrl
