@@ -10,9 +10,9 @@ DEVICES := nfet_01v8 nfet_01v8_lvt pfet_01v8 pfet_01v8_lvt
 TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(device)_$(corner).csv))
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all tables ctrl demo test pytest signoff pending clean
+.PHONY: all tables ctrl layout demo test pytest signoff pending clean
 
-all: tables ctrl demo
+all: tables ctrl layout demo
 
 # gm/ID tables from ngspice sweeps
 tables: $(TABLES)
@@ -32,6 +32,12 @@ build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl.sv rtl/atrpga_ctrl.ys
 
 spice/atrpga_ctrl.spice: build/ctrl/atrpga_ctrl.json atrpga/ctrl_spice.py
 	$(PYTHON) -m atrpga.ctrl_spice $< $@
+
+# drawn coarse core: kit device cells from Magic, placed and wired by gdstk
+layout: build/layout/atrpga_bank_c.gds
+
+build/layout/atrpga_bank_c.gds: layout/atrpga_core_c.py spice/atrpga_bank_c.spice
+	$(PYTHON) layout/atrpga_core_c.py --out build/layout
 
 # typical-corner demonstration: gain and bandwidth at every code
 demo: ctrl

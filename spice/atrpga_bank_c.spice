@@ -228,7 +228,4 @@ xhold3n steer3n vdd sky130_fd_pr__cap_mim_m3_1 w=12.2 l=12.2
 xhold4p steer4p vdd sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 xhold4n steer4n vdd sky130_fd_pr__cap_mim_m3_1 w=17.3 l=17.3
 
-* Estimated wire load
-cpg_wire pg vdd 20f
-
 .ends atrpga_bank_c
