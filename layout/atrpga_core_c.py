@@ -123,6 +123,14 @@ def make_devices(build):
     return cells
 
 
+def track_order(nets):
+    """Row tracks from o1p to o1n, the p steering nets, vdd and the n steering nets between them."""
+    p_side = sorted(net for net in nets if net.startswith("steer") and net.endswith("p"))
+    n_side = sorted(net for net in nets if net.startswith("steer") and net.endswith("n"))
+    order = ["o1p"] + p_side + ["m1d", "vdd"] + n_side + ["o1n"]
+    return [net for net in order if net in nets]
+
+
 def draw_unit_wiring(cell, x, y, nets, drain, dummy):
     """Gate bar, strap vias to the row tracks, and the dummy's gate tie."""
     rect(cell, MET1, x - 4.415, y + 2.525, x + 4.415, y + 2.755)
@@ -151,7 +159,7 @@ def draw_bank(library, devices, rows):
     # Place the unit array
     for row, members in enumerate(rows):
         y = -row * UNIT_PITCH_Y
-        nets = ["vdd"] + sorted({drain for _, drain in members} - {"vdd"})
+        nets = track_order({drain for _, drain in members} | {"vdd"})
         for col, (name, drain) in enumerate(members):
             x = col * UNIT_PITCH_X
             cell.add(gdstk.Reference(devices["unit"], (x, y)))
@@ -166,9 +174,11 @@ def draw_bank(library, devices, rows):
                 for col in range(columns):
                     via2(cell, col * UNIT_PITCH_X + mesh_offset, track_y)
             else:
-                track(cell, array_left, bus_x[net] + 0.3, track_y)
+                first = min(col for col, (_, drain) in enumerate(members) if drain == net)
+                track(cell, first * UNIT_PITCH_X - 5.0, bus_x[net] + 0.3, track_y)
                 via2(cell, bus_x[net], track_y)
-        track(cell, array_left, bus_x["pg"] + 0.3, y + UNIT_GATE_Y)
+        first = min(col for col, (name, _) in enumerate(members) if not name.startswith("xdummy"))
+        track(cell, first * UNIT_PITCH_X - 3.8, bus_x["pg"] + 0.3, y + UNIT_GATE_Y)
         via2(cell, bus_x["pg"], y + UNIT_GATE_Y)
 
     # Tie the well rings to the vdd mesh
