@@ -11,9 +11,9 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl demo test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout demo test pytest signoff pending crossings clean
 
-all: tables ctrl demo
+all: tables ctrl layout demo
 
 # gm/ID tables from ngspice sweeps
 tables: $(TABLES)
@@ -38,6 +38,12 @@ build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl_core.sv rtl/atrpga_ctrl.sv build/ct
 spice/atrpga_ctrl.spice: build/ctrl/atrpga_ctrl.json atrpga/ctrl_spice.py
 	$(PYTHON) -m atrpga.ctrl_spice $< $@
 
+# drawn coarse core: kit device cells from Magic, placed and wired by gdstk
+layout: build/layout/atrpga_bank_c.gds
+
+build/layout/atrpga_bank_c.gds: layout/atrpga_core_c.py spice/atrpga_bank_c.spice
+	$(PYTHON) layout/atrpga_core_c.py --out build/layout
+
 # typical-corner demonstration: gain and bandwidth at every code
 demo: ctrl
 	$(SIGNOFF) sim signoff/atrpga.toml bw --corner tt
@@ -49,7 +55,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; OPEN passes, FAIL stops
-signoff: ctrl
+signoff: ctrl layout
 	@set -e; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
