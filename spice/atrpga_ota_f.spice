@@ -9,22 +9,22 @@ xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=6
 xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
 
 * Folding sinks and cascodes
-* 8 fingers of the 4 um diode and one of 2 um, about 8.5 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=32 l=1 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 9 fingers of the 8 um diode and one of 4 um, about 9.5 Iu at the folding node (VDS 0.24 V against the diode's 0.7 V),
+* 1 Iu above the pair and load so that the trim sources below sit near the middle of their range
+* gm/ID 12 at W/L = 4 (nfet_01v8 tt): L = 2 rather than 1 cuts their flicker noise, the largest part of the OTA's noise at 1 MHz, by four
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
+xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 
-* Cascoded pMOS loads
-* 2 unit copies from pg each
-xm5p cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xm5n cn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-* gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.17 uA/um, wide for a low VDSAT
-xm6p ap vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
-xm6n an vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=0.5 nf=24 ad=17.4 as=18.85 pd=127 ps=137.5
+* pMOS loads
+* No cascode: at ff_hot the output device's gate sits only 0.26 V below VDD, which a cascoded load cannot fit.
+* 2 Iu each from the local bias vbl, at a quarter of the unit's density for a VDSAT near 0.13 V at ff_hot
+xm5p ap vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
+xm5n an vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
 * Class-AB output stage
 * 3 Iu quiescent, gm/ID 15 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.25 uA/um
@@ -61,6 +61,23 @@ xm10 dcm dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 p
 xm10p fp dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
+* Slow output common-mode path
+* A tailed nMOS pair compares scm with vcmo at the same level, so vref's error is common to both paths.
+* Its output vtr drives a trim source into each folding node. At DC this path outgains the fast one
+* by about 30, so folding-branch mismatch leaves about 1 mV of output common-mode error; the lag
+* capacitor keeps its crossing with the fast path near 2 MHz.
+* Tail about Iu/8 from vbo
+xmct tcm vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Wide pair in weak inversion, so its sources keep about 0.14 V for the tail at ss_cold
+xmca dca vcmo tcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmcb vtr scm tcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+xmcm dca dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmco vtr dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Trim sources, 16 copies of the mirror each, about 1 Iu at balance and 0 to about 2.5 Iu over vtr's range
+xmtp fp vtr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xmtn fn vtr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
 xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
@@ -74,19 +91,23 @@ xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=
 * X sinks
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
 * and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
-* 139 uA at VDS = VDD/10, gm/ID 20 at L=1.5 (nfet_01v8 tt, VDS 0.1): 0.28 uA/um, VDSAT 0.07 V
-xm15p sinkp xg vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 nf=27 ad=81.2 as=81.2 pd=568.1 ps=568.1
-xm15n sinkn xg vss vss sky130_fd_pr__nfet_01v8 w=540 l=1.5 nf=27 ad=81.2 as=81.2 pd=568.1 ps=568.1
+* 139 uA at VDS = VDD/10. An nfet_01v8_lvt in weak inversion (0.17 uA/um) over about 35 mV of res_high_po
+* makes about 0.8 x 2qI in the kit's noise model, against 2.2 x 2qI for the plain nfet_01v8 sink.
+xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xr15p s15p vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
-* Sized so the folding nodes sit at 0.27 V
-xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=37
-xmb5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sized so the folding nodes sit at 0.23 V (0.26 V at ff_hot, where the pair keeps 0.13 V)
+xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=31
+* Load bias: 1 Iu from a vbo copy into a diode of half the loads' width
+xmb5 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
+xmb6 vbl vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -101,4 +122,7 @@ xme_ap ap ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd
 xme_an an ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xme_dcm dcm ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xme_dci dci ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vbl vbl ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_dca dca ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xme_vtr vtr ena vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends atrpga_ota_f
