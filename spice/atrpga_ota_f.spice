@@ -64,19 +64,23 @@ xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd
 * Slow output common-mode path
 * A tailed nMOS pair compares scm with vcmo at the same level, so vref's error is common to both paths.
 * Its output vtr drives a trim source into each folding node. At DC this path outgains the fast one
-* by about 30, so folding-branch mismatch leaves about 1 mV of output common-mode error; the lag
-* capacitor keeps its crossing with the fast path near 2 MHz.
+* by about 30, so folding-branch mismatch leaves a few mV of output common-mode error.
 * Tail about Iu/8 from vbo
 xmct tcm vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* Wide pair in weak inversion, so its sources keep about 0.14 V for the tail at ss_cold
-xmca dca vcmo tcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
-xmcb vtr scm tcm vss sky130_fd_pr__nfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* W/L of 20 keeps the pair in weak inversion, so its sources leave about 0.12 V for the tail at ss_cold.
+* L = 1 keeps its gate capacitance small on scm, where it would add a pole with the sense resistors.
+xmca dca vcmo tcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+xmcb vtr scm tcm vss sky130_fd_pr__nfet_01v8_lvt w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmcm dca dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmco vtr dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* Trim sources, 16 copies of the mirror each, about 1 Iu at balance and 0 to about 2.5 Iu over vtr's range
-xmtp fp vtr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xmtn fn vtr vdd vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
-xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Trim sources, 16 copies of the mirror each, about 1 Iu at balance and 0 to about 2.5 Iu over vtr's range.
+* The 10 kOhm source resistors cut their gm by about 3, and the lag capacitor sets the slow path's
+* crossing with the fast one near 0.4 MHz, well below the loop's crossing at about 7 MHz.
+xmtp fp vtr stp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xrtp vdd stp vss sky130_fd_pr__res_high_po w=0.35 l=11
+xmtn fn vtr stn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
+xrtn vdd stn vss sky130_fd_pr__res_high_po w=0.35 l=11
+xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
