@@ -9,13 +9,12 @@ xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=6
 xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
 
 * Folding sinks and cascodes
-* 9 fingers of the 8 um diode and one of 4 um, about 9.5 Iu at the folding node (VDS 0.24 V against the diode's 0.7 V),
-* 1 Iu above the pair and load so that the trim sources below sit near the middle of their range
-* gm/ID 12 at W/L = 4 (nfet_01v8 tt): L = 2 rather than 1 cuts their flicker noise, the largest part of the OTA's noise at 1 MHz, by four
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=72 l=2 nf=9 ad=11.6 as=11.6 pd=82.9 ps=82.9
-xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* 9 fingers of the diode's, about 9 Iu at the folding node, 0.7 Iu above the pair and the load, so that
+* the trim sources of the slow common-mode path sit near the middle of their range at every corner.
+* gm/ID 12 at W/L = 4 (nfet_01v8 tt): L = 4 rather than 1 cuts their flicker noise, the largest part of
+* the OTA's noise at 1 MHz, by about 16.
+xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
 * 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
@@ -104,7 +103,7 @@ xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
 * Sized so the folding nodes sit at 0.23 V (0.26 V at ff_hot, where the pair keeps 0.13 V)
