@@ -85,20 +85,22 @@ xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
 xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
 xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* Compare the pair source (tail) with sref, because tail follows the X common mode
-xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=7 l=1 nf=1 ad=2.03 as=2.03 pd=14.58 ps=14.58
-xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
-xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+* Compare the pair source (tail) with sref, because tail follows the X common mode.
+* These devices carry about 9 uA at tt but only 1.7 uA at ff_hot, where xg must recover from VDD after enable.
+xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
+xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
 
 * X sinks
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
 * and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
-* 139 uA at VDS = VDD/10. An nfet_01v8_lvt in weak inversion (0.17 uA/um) over about 35 mV of res_high_po
+* 139 uA at VDS = VDD/10. An nfet_01v8_lvt near weak inversion (0.35 uA/um) over about 35 mV of res_high_po
 * makes about 0.8 x 2qI in the kit's noise model, against 2.2 x 2qI for the plain nfet_01v8 sink.
-xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+* W = 400 um keeps the gate small enough for the input CMFB to pull xg back within 5 us of enable at ff_hot.
+xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 xr15p s15p vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=800 l=1 nf=40 ad=116 as=121.8 pd=811.6 ps=852.18
+xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
 xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * Bias generation
