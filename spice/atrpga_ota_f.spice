@@ -74,12 +74,12 @@ xmcm dca dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd
 xmco vtr dca vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Trim sources, 16 copies of the mirror each, about 1 Iu at balance and 0 to about 2.5 Iu over vtr's range.
 * The 10 kOhm source resistors cut their gm by about 3, and the lag capacitor sets the slow path's
-* crossing with the fast one near 0.4 MHz, well below the loop's crossing at about 7 MHz.
+* crossing with the fast one near 0.6 MHz, well below the loop's crossing at about 8 MHz.
 xmtp fp vtr stp vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xrtp vdd stp vss sky130_fd_pr__res_high_po w=0.35 l=11
 xmtn fn vtr stn vdd sky130_fd_pr__pfet_01v8_lvt w=32 l=2 nf=16 ad=4.64 as=5.22 pd=36.64 ps=41.22
 xrtn vdd stn vss sky130_fd_pr__res_high_po w=0.35 l=11
-xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=47 l=47
+xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
