@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed against the specification before design work started, by hand
 arithmetic on the kit's model cards; nothing was simulated for the review itself. A second
-reading of the plan later added case S1. Each finding below is a failing case that the plan
+reading of the plan later added case S1, and a reading of the first cut (netlists, benches,
+measurement code and notes, with a device-level noise check of the sinks) added R9 to R15.
+Each finding below is a failing case that the plan
 was changed for, with the bench or run of this project that covers it. A bench named here
 runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
 
@@ -84,3 +86,62 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
        for 0.13 mA more supply current. Stage 2's sinks and resistors are in the noise
        budget.
      - noise bench (stage-2 contribution printed); idd bench
+   * - R9
+     - The first-cut X1 sinks (nfet_01v8, W 1000 um, L 1.5 um) make 2.2 times 2qI in the
+       kit's holistic noise model, so at code 14 and tt they alone give 47.7 nV/rtHz at the
+       input.
+     - fails noise
+     - nfet_01v8_lvt sinks over res_high_po source degeneration at X1 and X2, with their
+       output resistance and gate-drain capacitance counted in beta and CX; noise attempts 2
+       and 3 recorded in the design notes.
+     - noise bench at every corner, which groups each sink with its degeneration resistor
+       and prints the largest device contributions of each OTA
+   * - R10
+     - The startup figure compared each node with its own final value, so a circuit that
+       never starts read 0 us; the ramp was timed from its end, EN low was not judged, and
+       the settle figure read 0 us when the code never reached the banks.
+     - the startup and settle rows could not fail on a dead circuit
+     - Final values judged against fixed bands (vcmi, X nodes, vcmo, output common modes,
+       supply current), a 1 us supply ramp timed from its start, the EN-low current judged
+       (idd_off), and the settle levels checked before and after each code change.
+     - startup and settle benches at every corner; pytest cases with a dead, a latched and
+       a non-restarting circuit's waveforms
+   * - R11
+     - The phase margin was read with no check of the loop's sign, so
+       T = -1000/((1 + jf/1k)(1 + jf/10M)) read 264 degrees and passed.
+     - a wrong-sign loop passed phase_margin
+     - The measurement fails unless the return ratio's phase at the sweep's start is within
+       90 degrees of zero.
+     - pytest case with a negative loop gain; pm bench
+   * - R12
+     - The pm bench made 124 AC runs a corner, each solving the operating point again, 10 to
+       15 minutes a corner, so CI would pass 30 minutes once the drawn stage and the later
+       benches are added.
+     - CI time
+     - The AC benches go straight to source stepping, the pm bench runs in three parts side
+       by side, and the lvyield transient is 1.5 us; the CI time is printed by .ci/run.
+     - .ci/run wall time, recorded in the README
+   * - R13
+     - tc and tcb came from two separately timed paths; at ss_hot both steering switches of
+       group 4 were off for about 1 ns and the steering node rose about 0.3 V. No bench
+       turned a coarse group on, and pg's excursion was printed but not judged.
+     - risks settle_cm and settle_time at the slow corners
+     - Make-before-break by construction in the logic's output stage (a pin rises only once
+       its partner is low); the +16 to -12 dB code change as rows of the project's own;
+       pg's excursion and the steering lead judged.
+     - settle bench, both directions (settle_time_down, settle_cm_down, settle_pg,
+       steer_lead)
+   * - R14
+     - 3.06 mA against 3.2 mA left 0.14 mA for the corner fixes, and the 0.355 mA that the IP
+       draws from the source's common mode was stated nowhere.
+     - risks supply_current
+     - The idd bench prints each block's share of the supply current and the source's DC
+       current; every fix states its cost in the design notes.
+     - idd bench (tt)
+   * - R15
+     - The yosys script fixed the kit's Liberty path and held the output drivers as a module
+       inside the script, so a clone on another machine did not build.
+     - a clean clone does not build
+     - The Liberty path comes from $PDK_ROOT through the Makefile, and the drivers are
+       SystemVerilog in rtl/.
+     - .ci/run on a clean clone
