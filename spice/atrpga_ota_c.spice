@@ -5,33 +5,40 @@
 * 32 unit copies from pg, 355 uA; gm/ID 8.6 at L=2 (pfet_01v8_lvt tt): 0.56 uA/um
 xmtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=640 l=2 nf=128 ad=92.8 as=94.25 pd=677.1 ps=687.7
 * 178 uA per side in two halves (kit W limit 1000 um); gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.161 uA/um
-xm1p_0 fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
-xm1p_1 fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
-xm1n_0 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
-xm1n_1 fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+* Bodies at vdd: the body effect lifts the common source by 0.11 to 0.14 V, which gives the
+* pair its VDS above the folding node at ff_hot, where |Vt| is lowest.
+xm1p_0 fn xp tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1p_1 fn xp tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1n_0 fp xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
+xm1n_1 fp xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
 
 * Folding sinks and cascodes
-* 21 fingers of the 4 um diode and one of 2 um, about 21.5 Iu at the folding node (VDS 0.28 V against the diode's 0.73 V), gm/ID 12 at L=1 (nfet_01v8 tt, VDS 0.3): 2.8 uA/um, VDSAT 0.14 V
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
-xm3pt fp vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=84 l=1 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
-xm3nt fn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 21 fingers of the 4 um diode and one of 2 um, about 21.5 Iu at the folding node (VDS 0.3 V against the diode's 0.77 V)
+* L=2 for noise and output resistance: gm/ID 9 (nfet_01v8 tt), VDSAT 0.19 V
+xm3p fp vbn s3p vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xm3pt fp vbn s3p vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xm3n fn vbn s3n vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
+xm3nt fn vbn s3n vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* 200 Ohm, 45 mV at tt: gm Rs 0.4 halves the sinks' noise power and current mismatch with
+* their resistors counted. Same length as xrb2 and 21.5 times as wide, so the ratio holds over corners.
+xr3p s3p vss vss sky130_fd_pr__res_high_po w=21.5 l=12.06
+xr3n s3n vss vss sky130_fd_pr__res_high_po w=21.5 l=12.06
 * 4 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697 pd=18.16 ps=27.24
 
-* Cascoded pMOS loads
-* 4 unit copies from pg each
-xm5p cp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-xm5n cn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
-* gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.17 uA/um, wide for a low VDSAT
-xm6p ap vcp cp vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
-xm6n an vcp cn vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=0.5 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
+* pMOS loads
+* 4 Iu each from their own diode (xmb5) at an eighth of the pg density, so VDSAT is 0.08 to 0.11 V.
+* A pg copy needs 0.25 V of VDSAT at ff_hot, where the output pMOS leaves only 0.26 V for it.
+* L=4 for output resistance (about 300k at tt); no cascode fits there.
+xm5p ap vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=4 nf=128 ad=185.6 as=188.5 pd=1317 ps=1338
+xm5n an vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=4 nf=128 ad=185.6 as=188.5 pd=1317 ps=1338
 
 * Class-AB output stage
-* 9 Iu quiescent, gm/ID 15 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.25 uA/um
-xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
-xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=400 l=0.5 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+* 9 Iu quiescent, gm/ID 14 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.35 uA/um
+* Narrower than gm/ID 15 to raise VSG, which is the pMOS load's headroom at ff_hot
+xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
+xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
 * 9 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
 xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
 xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
@@ -65,30 +72,43 @@ xm10n fn dcm vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 p
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
-xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.75 l=0.5 nf=13 ad=10.74 as=10.74 pd=78.1 ps=78.1
+xmrep rcn vcmi sref vdd sky130_fd_pr__pfet_01v8_lvt w=68.75 l=0.5 nf=13 ad=10.74 as=10.74 pd=78.1 ps=78.1
 xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * Compare the pair source (tail) with sref, because tail follows the X common mode
-xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Sources on a 5.3k tail resistor, so the amplifier carries 20 to 30 uA at every corner; with grounded
+* sources it fell to 4 uA at ff_hot and ran into triode at ss_cold, and X1 sat 19 mV from vcmi.
+* Wide at L=2 for a small VGS (headroom over the resistor) and a high gm/gds.
+xm11 dci tail cst vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xm12 xg sref cst vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrct cst vss vss sky130_fd_pr__res_high_po w=1 l=15
+xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * X sinks
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
 * and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
-* 222 uA at VDS = VDD/10, gm/ID 20 at L=1.5 (nfet_01v8 tt, VDS 0.1): 0.28 uA/um, VDSAT 0.07 V
-xm15p sinkp xg vss vss sky130_fd_pr__nfet_01v8 w=1000 l=1.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-xm15n sinkn xg vss vss sky130_fd_pr__nfet_01v8 w=1000 l=1.5 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+* 222 uA per side; nfet_01v8_lvt in weak inversion (gm/ID 22), 1.47 x 2qI undegenerated in the kit's model
+* Source degeneration of 170 Ohm (38 mV at tt, gm Rs 0.8) brings sink and resistor together to about
+* 0.7 x 2qI and divides the sink's current mismatch by 1.8. W L = 1000 um2 for about 1 mV of offset sigma.
+* The resistor is wide and short for matching (0.2 % sigma); VDS is 77 mV at ss_cold.
+xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+xr15p s15p vss vss sky130_fd_pr__res_high_po w=20 l=9
+xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
+xr15n s15n vss vss sky130_fd_pr__res_high_po w=20 l=9
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Diode of the folding sinks, degenerated by 21.5 times their resistor
+xmb2 vbn vbn sb2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=1 l=12.06
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
-* Sized so the folding nodes sit at 0.27 V
-xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=37
-xmb5 vcp vcp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11 l=2 nf=1 ad=3.19 as=3.19 pd=22.58 ps=22.58
-xmb6 vcp vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Sized so the folding nodes sit at 0.3 V (0.27 at ss_cold, 0.34 at ff_hot)
+xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=44
+* Diode of the pMOS loads, 1 Iu at a quarter of their width
+xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+xmb6 vbp vbn sb6 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrb6 sb6 vss vss sky130_fd_pr__res_high_po w=1 l=12.06
 xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
