@@ -49,8 +49,10 @@ xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * Miller compensation
-xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=33 l=33
-xccn zn an sky130_fd_pr__cap_mim_m3_1 w=33 l=33
+* 1.6 pF: sized for 10 MHz at code 12 to 14 at ss_hot, where the X1 sinks' output resistance
+* (2.8k) takes beta down to about 0.11
+xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
+xccn zn an sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=1.5
 xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=1.5
 

@@ -31,10 +31,11 @@ xrfb0p_7 fb0p_6 fb0p_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_8 fb0p_7 fb0p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xmfb0p_1 fb0p vdd x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cfb1, 250 fF
-* Cfb1 is CX/4 for an estimated CX of 1.0 pF. Replace it with a quarter of the simulated CX.
+* Cfb1, 170 fF
+* Cfb1 stays well below CX/4, because its signal pole with the base resistor sets the
+* bandwidth at codes 12 to 14, which is lowest at ss_hot.
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
-xcfb1p x1p o1p sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfb1p x1p o1p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Group 1, 10.8k feedback and 2.7k shunt
 xrfb1p_1 o1p fb1p_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -180,7 +181,7 @@ xmfb0n_1 fb0n vdd x1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as
 * Cfb1, 250 fF
 * Cfb1 is CX/4 for an estimated CX of 1.0 pF. Replace it with a quarter of the simulated CX.
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
-xcfb1n x1n o1n sky130_fd_pr__cap_mim_m3_1 w=11.03 l=11.03
+xcfb1n x1n o1n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
 * Group 1, 10.8k feedback and 2.7k shunt
 xrfb1n_1 o1n fb1n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
