@@ -49,12 +49,13 @@ xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * Miller compensation
-* 1.6 pF: sized for 10 MHz at code 12 to 14 at ss_hot, where the X1 sinks' output resistance
-* (2.8k) takes beta down to about 0.11
+* 1.6 pF: sized for 10 MHz at codes 12 to 14 at ss_hot, where the X1 sinks' output resistance
+* (about 3k) takes beta down to about 0.11
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccn zn an sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=1.5
-xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=1.5
+* 1.5k, twice 1/(gm7 + gm8): its left-half-plane zero buys about 6 degrees at codes 12 to 14 at ff_cold
+xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=3
+xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=3
 
 * Output common-mode feedback
 xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150
@@ -90,13 +91,14 @@ xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
 * and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
 * 222 uA per side; nfet_01v8_lvt in weak inversion (gm/ID 22), 1.47 x 2qI undegenerated in the kit's model
-* Source degeneration of 170 Ohm (38 mV at tt, gm Rs 0.8) brings sink and resistor together to about
-* 0.7 x 2qI and divides the sink's current mismatch by 1.8. W L = 1000 um2 for about 1 mV of offset sigma.
-* The resistor is wide and short for matching (0.2 % sigma); VDS is 77 mV at ss_cold.
+* Source degeneration of 140 Ohm (31 mV at tt, gm Rs 0.7) brings sink and resistor together to about
+* 0.8 x 2qI and divides the sink's current mismatch by 1.7. W L = 1000 um2 for about 1 mV of offset sigma.
+* The resistor is wide and short for matching (0.2 % sigma). More degeneration costs the sink's
+* output resistance at ss_hot, and with it beta and the bandwidth at codes 12 to 14.
 xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-xr15p s15p vss vss sky130_fd_pr__res_high_po w=20 l=9
+xr15p s15p vss vss sky130_fd_pr__res_high_po w=20 l=7.5
 xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=1000 l=1 nf=50 ad=145 as=150.8 pd=1014 ps=1055
-xr15n s15n vss vss sky130_fd_pr__res_high_po w=20 l=9
+xr15n s15n vss vss sky130_fd_pr__res_high_po w=20 l=7.5
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
