@@ -53,7 +53,7 @@ xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 * (about 3k) takes beta down to about 0.11
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccn zn an sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* 1.5k, twice 1/(gm7 + gm8): its left-half-plane zero buys about 6 degrees at codes 12 to 14 at ff_cold
+* 1.5k, about four times 1/(gm7 + gm8) at tt: its left-half-plane zero buys 6 degrees at codes 12 to 14 at ff_cold
 xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=3
 xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=3
 
