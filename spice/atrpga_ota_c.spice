@@ -13,7 +13,7 @@ xm1n_0 fp xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as
 xm1n_1 fp xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=550 l=0.5 nf=110 ad=79.75 as=81.2 pd=581.9 ps=592.5
 
 * Folding sinks and cascodes
-* 21 fingers of the 4 um diode and one of 2 um, about 21.5 Iu at the folding node (VDS 0.3 V against the diode's 0.77 V)
+* 21 fingers of the 4 um diode and one of 2 um, about 21.5 Iu at the folding node (VDS 0.31 V against the diode's 0.77 V)
 * L=2 for noise and output resistance: gm/ID 9 (nfet_01v8 tt), VDSAT 0.19 V
 xm3p fp vbn s3p vss sky130_fd_pr__nfet_01v8 w=84 l=2 nf=21 ad=12.76 as=12.76 pd=94.38 ps=94.38
 xm3pt fp vbn s3p vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -107,7 +107,7 @@ xmb2 vbn vbn sb2 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.5
 xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=1 l=12.06
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
-* Sized so the folding nodes sit at 0.3 V (0.27 at ss_cold, 0.34 at ff_hot)
+* Sized so the folding nodes sit at 0.31 V (0.26 at ss_cold, 0.35 at ff_hot)
 xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=44
 * Diode of the pMOS loads, 1 Iu at a quarter of their width
 xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
