@@ -1,8 +1,9 @@
 Design notes
 ============
 
-Each entry is a design failure met while building the first cut: what was seen, its
-cause, and the fix. Every figure is from a schematic simulation at tt unless stated. A
+Each entry is a design failure met while building and closing the design: what was seen,
+its cause, and the fix. The entries up to "Planted fault check" come from the first cut;
+the later ones from closing the corners, the measurement repairs and the drawn bank. Every figure is from a schematic simulation at tt unless stated. A
 figure that names a bench comes from that project bench; the others come from testbenches
 of the block alone (or of single devices) that were run while the block was designed and
 are not part of the project.
@@ -213,7 +214,7 @@ Cfb1 below CX/4
 With the simulated CX of about 2.8 pF, Cfb1 = CX/4 would be 0.7 pF, a feedback pole at
 21 MHz on the 10.8 kOhm base resistor, and stage 1 at c = 4 would reach only 12.7 MHz. Cfb1
 stays at 250 fF. The phase margin at c = 4 is then 72 degrees at tt and the bandwidth 16.5
-MHz (pm and bw benches).
+MHz (pm and bw benches). It is 170 fF now (see "Bandwidth at ss_hot").
 
 Control logic at transistor level
 ---------------------------------
@@ -233,7 +234,8 @@ The default mapping gave 1.5 to 2.6 ns of skew between groups, because the modul
 decode is deeper; the one-hot terms are kept as a module of their own and mapped before
 flattening (0.8 ns at tt). An inv_2 and buf_4 split between tc and tcb cut their skew from
 0.42 ns to 72 ps. ABC also picked lpflow_inputiso cells until they were excluded. At ss_hot
-the edges still take 2.2 ns.
+the edges still take 2.2 ns. These drivers were replaced later (see "Make-before-break
+steering").
 
 Multi-finger switches
 ---------------------
@@ -248,3 +250,267 @@ Planted fault check
 The planted select-line fault of the coarse network was applied to a copy and the function
 bench run at tt: codes 6 to 8 came out 3.1 to 4.1 dB low and the row read 4.11 dB against
 0.5 dB.
+
+Start-up and code change on a dead circuit
+------------------------------------------
+
+The startup figure compared each node with its own final value, so a circuit that never
+starts (pg held at VDD, every bias off) read 0 us, and the settle figure read 0 us when the
+code never reached the banks. The startup bench now ramps the supply in 1 us and times from
+the ramp's start. It judges each node against fixed bands after the ramp and after EN rises:
+vcmi within 1 % of VDD/10, the X nodes within 25 mV of VDD/10, vcmo and both stages' output
+common modes within 40 mV of VDD/2, and the supply current within 10 % of the bench's own
+operating point. A node that ends outside its band fails the bench, and the supply current
+with EN low is judged (idd_off, at most 5 uA). The settle bench checks the output before
+and after each code change against the programmed gain within 3 dB. Waveform decks in
+tests/cases for a dead, a latched and a non-restarting circuit all fail in pytest.
+
+Loop sign in the phase margin
+-----------------------------
+
+The phase margin was read from the phase unwrapped at the sweep's start, so a return ratio
+of -1000/((1 + jf/1k)(1 + jf/10M)) read 264 degrees and passed. The measurement now fails
+unless the return ratio's phase at the sweep's start is within 90 degrees of zero. All 92
+loops of the pm bench at tt passed the check with unchanged margins (least 70.15 degrees,
+first-cut circuit).
+
+Make-before-break steering
+--------------------------
+
+With tc and tcb from two separately timed paths, the settle bench at ss_hot and 1.08 V
+showed both pMOS steering switches of group 4 off for 1.11 ns at VDD/2. Group 4's steering
+node rose 313 mV, and the select edges spread over 1.7 ns. Each steering pair now has one
+driver in kit cells (rtl/atrpga_ctrl.sv). A pin may only rise once a NOR3 with tied inputs,
+which trips well below VDD/2, sees its partner low, so the falling edge always leads. With
+this driver the synthesised decoder's gate depth differed between groups and the falling
+edges spread over 4.7 ns. The decoder is therefore also written in kit cells
+(rtl/atrpga_ctrl_core.sv), with the same gates for every group. In the settle bench at
+1.08 V (schematic, first-cut analog blocks) the falling edge leads by 3.6 ns at tt, 3.8 ns at
+ss_hot and 9.0 ns at ss_cold, with no time that both switches are off; group 4's steering
+node rises 49 to 68 mV at ss_hot and pg moves at most 0.21 mV. The falling edges lie within
+0.71, 1.26 and 1.39 ns of each other (tt, ss_hot, ss_cold), the rising edges within 1.81,
+2.64 and 4.98 ns, because each waits for its partner's fall, which is slowest on the
+heavily loaded group 4 lines.
+
+Operating points and CI time
+----------------------------
+
+In ngspice every ac solves its operating point again. Newton from the initial guess failed
+in every one of them and source stepping found the point. The AC and lvyield benches now
+skip straight to source stepping (noopiter, gminsteps=0, KLU). At tt, code 0, one ac took
+3.8 to 5.3 s instead of 6.2 to 7.2 s, with the same values to seven digits (a testbench of
+this bench alone). The pm bench at tt took 15 min 15 s in one process before and 13 min
+48 s after; run as a command bench in two parts side by side it took 7 min 23 s, with the
+margins of all 92 loops equal to 0.1 degree. CI runs it in three parts. The lvyield
+transient went from 5 us to 1.5 us, because the idle output is flat to 1 uV from the
+operating point on; two samples at ss_cold took 1 min 27 s each instead of 5 min 4 s, and
+the offsets moved by at most 4.4 uV. Optran was faster (2.9 to 4.8 s) but moved the loop
+gain by 2e-4, so it was not used.
+
+Supply budget
+-------------
+
+The idd bench runs a flat copy of the top with a 0 V ammeter on each block's supply, and a
+test holds the copy to spice/atrpga.spice. With the first-cut analog blocks at tt and code 14
+the supply current was 3.064 mA: bank_c 1.648 mA, ota_c 0.769, ota_f 0.340, bank_f 0.219,
+vref 0.044 and rtoi 0.044 mA, the control logic and both resistor networks almost nothing.
+The IP also draws 0.3545 mA of DC from the signal source's common mode at every code.
+
+Coarse bank layout
+------------------
+
+The coarse current bank (atrpga_bank_c) is drawn by layout/atrpga_core_c.py. The kit's Magic
+generators draw one unit (pfet_01v8_lvt W 5 L 2, four fingers), the four switch sizes and the
+four reservoir capacitors, and the script places and wires them. The units follow the
+schematic's row plan on a 10.3 by 6.31 um grid, and neighbours share their well rings. The
+centroid of every group, the base, the Rin2 leg and the dummies falls on M1 at row 6,
+column 8. Each row carries metal 2 tracks over the strips, one for each drain net in the row
+plus vdd and a gate track, with o1p and o1n at opposite ends and vdd between them. A metal 3
+vdd mesh ties the sources at every column, and metal 3 buses at the right edge take the
+tracks down to a channel of metal 2 trunks. Below that lie the steering pairs, whose wells
+are tied to their steering node, and under them the MIM reservoirs. The cell measures 177.9
+by 129.5 um. The 16 dummies of the plan cover the corners and the edges of rows 1 to 3 and 9
+to 11 only; a full ring would need 32 more units than the device list has. The estimated pg
+wire load was removed from the schematic once the cell was extracted.
+
+Bank wiring load
+----------------
+
+With the tracks first sorted by name, o1p carried 591 fF of extracted wiring, 160 fF of it
+to o1n. With the bank extracted, bw_min at tt rose from 14.70 to 15.84 MHz and bw_ratio
+fell from 1.263 to 1.228 (bw bench, tt, first-cut OTAs). The same extraction with the bank's
+wiring capacitors removed gave exactly the schematic's figures, so the wiring was the cause:
+it lowers the o1 loop's margin, which widens the closed-loop band. Putting o1p and o1n at
+the two ends of each row and starting every track at its first unit cut o1p to 391 fF and
+o1n to 337 fF, with 14 fF between them. Extracted at tt, bw_min is then 15.06 MHz, bw_ratio
+1.2575 and the step error 0.0702 dB, and the o1 loop margins are 71.6 (differential) and
+70.5 degrees (common mode) against the schematic's 72.6 and 71.4 (bw, gain and pm benches,
+tt, first-cut OTAs). The pg line carries 1.43 pF of wiring, 1.0 pF of it to vdd, beside
+several tens of pF of gate capacitance in the array.
+
+Bank group-current error
+------------------------
+
+The bank bench (benches/bank_c.sp) wires the IP's blocks as the top level does, with the
+control logic replaced by kit buffers driven from DC levels and a 0 V ammeter on m1d, o1p,
+o1n and dc1 to dc4. It steps the coarse code from 0 to 4 and compares each group's current
+(p and n at the outputs, both halves at its dummy load) with its number of units times M1's
+current. A group's current error flows into OTA_c's class-AB output stage, whose quiescent
+current is 9 Iu (100 uA at tt). At a loop gain of 60, the 0.02 dB of step error given to the
+SCR current error lets that stage's current move by 14 %, with gm in proportion to current,
+which is 2.1 % of the 60 group units on one side at code 4. The output common-mode bound is
+far looser. The row's limit is half of 2.1 %, so 1.0 %. Extracted, the figures are 0.41 %
+(tt), 1.13 % (ss_cold), 0.60 % (ss_hot), 0.28 % (ff_cold) and 0.34 % (ff_hot), from
+signoff run signoff/atrpga_core.toml. The base and Rin2 leg units, which have no switch,
+stay within 0.14 %. The error is systematic: the steering switches drop about 0.12 V at
+ss_cold, which leaves every group source with less VDS than M1, whose drain is held at
+VDD/2. The layout cannot remove it. It needs a schematic change, such as a matching
+always-on switch in M1's drain and in the base and leg paths, or a lower steering drop, so
+the row is pending.
+
+Fine-stage op-amp at ff_hot
+---------------------------
+
+At ff_hot the gain bench showed OTA_f's pMOS load cascode at 24 mV across it and the load
+itself in triode, with the pair 30 mV short of saturation. The output pMOS needs only
+0.26 V of gate drive there (0.53 V at ss_cold), so its gate sits 0.26 V below VDD, and a
+cascoded load whose lower device has a VDSAT of 0.25 V (a copy of the unit mirror device)
+cannot fit above it. The fine steps came out 0.13 to 0.16 dB long. The cascode is removed,
+and each load is four times the unit's width per current, biased from a local diode fed
+from vbo (VDSAT 0.15 V at ff_hot). The folding level is 16 % lower (the rcn resistor), so
+the pair keeps 0.12 V at ff_hot while the folding sinks keep 0.08 V at ss_cold. With the
+first-cut OTA_c the fine steps at ff_hot came out 0.06 to 0.08 dB long (gain bench, ff_hot).
+
+Output common mode under mismatch, fine stage
+---------------------------------------------
+
+The tail-less output CMFB of OTA_f carries about 1.5 uA a side at ss_cold and 24 uA at
+ff_hot, because its sense device's gate sits at VDD/2. At ss_cold its authority is a few
+uA, so a folding-branch mismatch of that size pushes it out of its range; with the first-cut
+stage 1 the 40-sample lvyield run gave output common-mode errors of -208 to +83 mV. A second,
+slow path now sets the DC common mode. A tailed nMOS pair (tail about Iu/8 from vbo) compares
+scm with vcmo at the same level, so vref's error is common to both paths, and its output vtr,
+lagged by a 2.9 pF MIM, drives a pMOS trim source into each folding node. Each trim source is
+16 copies of the pair's mirror device over 10 kOhm, which cuts its gm by about 3. The folding
+sinks carry about 0.7 Iu more than the pair and the load, so the trims sit near the middle of
+their range at every corner (6 uA at ss_cold, 8 uA at ff_hot, gain bench).
+
+Three first tries failed. With the trims at four copies and no extra folding current, the
+trim was off at ss_cold and ff_hot, so two of eight lvyield samples at ss_cold still sat at
+-173 and -218 mV. With a 1.8 pF lag and undegenerated trims the fine common-mode loop had
+43.8 degrees of margin at tt (pm bench), because the slow path still carried half the loop
+gain at its 7 MHz crossing, and the slow pair's 80 um2 of gate on scm made a pole with the
+sense resistors near 3 MHz. The pair is now 20 um2, and with the degenerated trims and the
+larger lag the fine common-mode loop has 61 to 65 degrees at every corner (a testbench copy
+of the pm bench with only the fine stage's loops, codes 2 and 14). The 1.8 pF lag also took
+7.5 us to slew after EN rose at ss_cold, because the slow amplifier has well under a
+microampere to charge it; 2.9 pF with the degenerated trims gives 5.4 us there (startup
+bench). In 8 lvyield samples at ss_cold the output common-mode error is then -5.4 to
++11.2 mV.
+
+Fine-stage input CMFB at start-up
+---------------------------------
+
+With the lvt X2 sinks (W = 800 um) the X2 nodes took 17.6 us to settle after EN rose at
+ff_hot (startup bench). At enable the input CMFB amplifier drove xg to VDD, and its tail-less
+devices, which carry only 0.8 uA at ff_hot because their gates sit near the nMOS threshold
+there, needed that long to pull the sinks' gates back. A tailed pair does not fit, because
+those gates are only 0.39 V above ground at ff_hot. The sinks are now W = 400 um and the
+amplifier's devices twice as wide (1.7 uA at ff_hot, 9 uA at tt), and X2 settles in 4.9 us
+at ff_hot.
+
+Noise, attempt 2 of 3 (fine stage)
+----------------------------------
+
+Stage 2 gave 20.8 nV/rtHz referred to the input at tt (noise bench). The X2 sinks made 10.5
+nV/rtHz each, a third of it flicker noise, and OTA_f's folding sinks 8.6 nV/rtHz each, two
+thirds of it flicker noise. Each X2 sink is now an nfet_01v8_lvt of W = 400 um, L = 1 um over
+a res_high_po of about 250 Ohm (35 mV), and the folding sinks have L = 4 um at the same W/L,
+sixteen times the area. With the first-cut OTA_c, stage 2 gave 14.7 nV/rtHz at tt (noise
+bench, tt). The project's row of at most 8 nV/rtHz is not reached. The X2 sinks and their
+resistors alone give about 6 nV/rtHz at tt and are near their floor: their noise referred to
+the input is about sqrt(2 k q I) Rin2 over the coarse gain, with I fixed by Rin2 and the gain,
+so only a lower Rin2 (more current in the Rin2 leg and a heavier load on OTA_c) or a lower k
+moves it. OTA_f's own folding sinks and pair give most of the rest.
+
+Fast-hot corner, fixed
+----------------------
+
+At ff_hot the OTA_c pair had 79 mV across it against 107 mV of VDSAT, and the pMOS load and
+its cascode were in triode as well, because the output pMOS needs only 0.24 V of VSG there and
+the pg-copy load alone needs 0.25 V of VDSAT. The X1 nodes sat 19 mV below vcmi, because the
+tail-less input CMFB amplifier fell to about 2 uA. Five changes were made:
+
+- The pair's and the replica's bodies are tied to VDD. The body effect lifts the pair's common
+  source by 0.11 to 0.14 V, to 0.53 V at ff_hot.
+- The input CMFB amplifier's sources sit on a 5.3 kOhm tail resistor and its devices are wide,
+  so it carries 20 to 30 uA at every corner. X1 is now within 6 mV of vcmi at tt, ss_cold and
+  ff_hot.
+- The pMOS loads have their own diode at an eighth of the pg density (VDSAT 0.08 to 0.11 V),
+  L = 4 um for output resistance, and no cascode.
+- The output pMOS is narrower (280 um), which raises its VSG and so the loads' headroom.
+- The folding sinks have L = 2 um and 200 Ohm of source degeneration, and the folding level is
+  0.31 V at tt (0.26 V at ss_cold, 0.35 V at ff_hot).
+
+The folding level itself still follows VDD through its resistor. A clamp that held it one pMOS
+threshold above ground (so it followed the pair's source) pulled it to 0.26 V at ff_hot, which
+left the degenerated folding sinks in triode, so it was removed once the body tie had raised the
+pair's source. In the gain bench at ff_hot every OTA_c device is now saturated (least margin
+26 mV, the X1 sinks; pair 82 mV), and stage 1's own step from code 0 to code 3 is 6.12 dB
+against 6.02 (6.07 at tt), from a testbench copy of the gain bench that prints stage 1 alone.
+With the first-cut OTA_f the step_error row at ff_hot still read 0.26 dB and the function row
+2.26 dB, because each fine step there was 0.13 to 0.15 dB long; see "Fine-stage op-amp at
+ff_hot" for the fine stage's fix. The startup bench at ff_hot gave 3.1 us (10.2 us before).
+
+Stage 1 now settles within 1 % in 0.07 us after the code change at ff_hot and 1.08 V, where it
+used to creep for 1.6 us (a testbench copy of the settle bench that also records stage 1).
+With the first-cut OTA_f that creep had partly cancelled a slower 6 % gain drift of the fine
+stage, so the settle bench at ff_hot read 1.32 us with the new OTA_c and the first-cut OTA_f.
+
+Noise, attempt 2 of 3
+---------------------
+
+Each X1 sink is now one nfet_01v8_lvt of W = 1000 um, L = 1 um over a res_high_po of 140 Ohm
+(w = 20 um, l = 7.5 um, 31 mV at tt), and each folding sink of OTA_c has L = 2 um and 200 Ohm of
+degeneration. The kit resistors do make their thermal noise in .noise: at tt each degeneration
+resistor gives 13.6 nV/rtHz referred to the input, about as much as its sink (14.7). With 170 Ohm
+(38 mV) the sinks gave 27.3 nV/rtHz at tt, but their output resistance at ss_hot fell to about
+2.8 kOhm and codes 12 to 14 reached only 7.7 MHz there, so the degeneration was cut to 140 Ohm.
+With the first-cut fine stage the noise bench gave, in nV/rtHz at 1 MHz and +16 dB (the groups
+summed from the per-device lines of noise_band.txt):
+
+========  =====  ==============================  =====  =======
+corner    total  X1 sinks and their resistors    OTA_c  stage 2
+========  =====  ==============================  =====  =======
+tt        38.0   28.4                            9.7    20.9
+ss_cold   34.1   25.7                            9.2    17.8
+ss_hot    37.8   28.0                            12.9   18.9
+ff_cold   39.6   29.2                            7.9    23.4
+ff_hot    47.3   31.8                            11.4   31.2
+========  =====  ==============================  =====  =======
+
+The first cut gave 55.3 at tt and 50.3 to 69.2 over the corners. OTA_c is still above its
+budget of 8 at tt, mostly from its folding sinks (4.6 nV/rtHz each) and the pair (2.5 each).
+The figures of the whole design, with the fine stage of attempt 2 as well, are in the README.
+
+Bandwidth at ss_hot
+-------------------
+
+With the degenerated X1 sinks, codes 12 to 14 gave 7.7 MHz at ss_hot and the ratio 1.40, because
+the sinks' output resistance (about 3 kOhm at ss_hot) takes beta at c = 4 down to about 0.11. The
+Miller capacitor of OTA_c is now 1.6 pF (2.2 pF before) and Cfb1 170 fF (250 fF), whose signal
+pole sets the bandwidth at c = 4. The smaller Cfb1 left 55.0 degrees at codes 12 to 14 at ff_cold
+(pm bench); a Miller zero resistor of 1.5 kOhm (870 Ohm before) brings that to 61.1 degrees.
+With the first-cut fine stage the bw bench gave 10.35 MHz at ss_hot (ratio 1.24), 17.9 MHz at
+tt (1.25) and 27.8 MHz at ff_cold (1.31), and stage 1 alone reached 30 to 42 MHz at ff_hot.
+
+Output common mode of OTA_c under mismatch
+------------------------------------------
+
+In eight mismatch samples at ss_cold, code 14 (operating point only, a testbench copy of the
+lvyield bench), the common mode of OTA_c's outputs stayed within -12 to +48 mV of VDD/2, 20 mV
+of which is already there without mismatch (its cause was not traced). Stage 1 has at least
+0.44 V of margin on its output devices, so this spread costs stage 1 nothing, and the second,
+slow CMFB path was not added to OTA_c. In the lvyield bench (40 samples, first-cut fine stage)
+the offsets lay within -5.3 to +6.0 mV (sigma 2.2 mV, 2.8 before), and every miss was the
+final output common mode, which is the fine stage's.
