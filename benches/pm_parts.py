@@ -11,9 +11,11 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pm.sp"
 
-# Three parts of five codes each; the last also measures the references at code 14. Each
-# ngspice holds about 0.8 GB, so five corners at once take about 12 GB.
-PARTS = int(os.environ.get("PM_PARTS", "3"))
+# One part by default. With the drawn bank extracted each ngspice holds about 1.4 GB, and three
+# parts at each of five corners, with other simulations beside them, ran a 24 GB machine out of memory,
+# so PM_PARTS > 1 is only for a machine with the memory to spare. The last part also measures
+# the references at code 14.
+PARTS = int(os.environ.get("PM_PARTS", "1"))
 
 
 def code_ranges(parts):
