@@ -4,17 +4,23 @@
 * Input pair and tail
 * 12 unit copies from pg, 133 uA; gm/ID 8.6 at L=2 (pfet_01v8_lvt tt): 0.56 uA/um
 xmtail tail pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=2 nf=48 ad=34.8 as=36.25 pd=253.9 ps=264.5
-* 67 uA each, gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.161 uA/um, drains near 0.27 V
-xm1p fn xp tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
-xm1n fp xn tail tail sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
+* 67 uA each, gm/ID 16 at L=0.5 (pfet_01v8_lvt tt): 0.161 uA/um, drains near 0.30 V
+* Bodies at vdd: the body effect lifts the common source by about 0.12 V, which gives the pair its VDS
+* above the raised folding level at ff_hot and the input CMFB's tail resistor its headroom.
+xm1p fn xp tail vdd sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
+xm1n fp xn tail vdd sky130_fd_pr__pfet_01v8_lvt w=412 l=0.5 nf=82 ad=59.74 as=61.2 pd=435.8 ps=446.4
 
 * Folding sinks and cascodes
 * 9 fingers of the diode's, about 9 Iu at the folding node, 0.7 Iu above the pair and the load, so that
 * the trim sources of the slow common-mode path sit near the middle of their range at every corner.
 * gm/ID 12 at W/L = 4 (nfet_01v8 tt): L = 4 rather than 1 cuts their flicker noise, the largest part of
 * the OTA's noise at 1 MHz, by about 16.
-xm3p fp vbn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
-xm3n fn vbn vss vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xm3p fp vbn s3p vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+xm3n fn vbn s3n vss sky130_fd_pr__nfet_01v8 w=144 l=4 nf=9 ad=23.2 as=23.2 pd=162.9 ps=162.9
+* About 800 Ohm, 80 mV at tt: gm Rs near 1 more than halves the sinks' noise power. Same length as xrb2
+* and 9 times as wide, so the ratio to the diode holds over corners.
+xr3p s3p vss vss sky130_fd_pr__res_high_po w=9 l=22
+xr3n s3n vss vss sky130_fd_pr__res_high_po w=9 l=22
 * 2 Iu each, gm/ID 16 at L=0.5 (nfet_01v8_lvt tt): 2.62 uA/um
 xm4p ap vcn fp vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
 xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.465 pd=9.08 ps=18.16
@@ -83,14 +89,17 @@ xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 
 * Input common-mode feedback
 * Replica of one pair device at 1 Iu and the same current density, so sref = vcmi + VSG; its drain shares rcn to sit at the folding-node level
-xmrep rcn vcmi sref sref sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
+xmrep rcn vcmi sref vdd sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
 xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * Compare the pair source (tail) with sref, because tail follows the X common mode.
-* These devices carry about 9 uA at tt but only 1.7 uA at ff_hot, where xg must recover from VDD after enable.
-xm11 dci tail vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xm12 xg sref vss vss sky130_fd_pr__nfet_01v8_lvt w=14 l=1 nf=2 ad=2.03 as=4.06 pd=14.58 ps=29.16
-xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
-xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=1 nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74
+* Sources on a 5.3k tail resistor, so the amplifier carries 20 to 30 uA at every corner; with grounded
+* sources it carried 0.8 uA at ff_hot, where xg then took 17 us to recover after enable.
+* Wide at L=2 for a small VGS (headroom over the resistor) and a high gm/gds.
+xm11 dci tail cst vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xm12 xg sref cst vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
+xrct cst vss vss sky130_fd_pr__res_high_po w=1 l=15
+xm13 dci dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
 
 * X sinks
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
@@ -105,11 +114,12 @@ xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb2 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmb2 vbn vbn sb2 vss sky130_fd_pr__nfet_01v8 w=16 l=4 nf=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=1 l=22
 xmb3 vcn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
-* Sized so the folding nodes sit at 0.23 V (0.26 V at ff_hot, where the pair keeps 0.13 V)
-xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=31
+* Sized so the folding nodes sit at 0.30 V, which leaves the degenerated folding sinks their VDSAT at ss_cold
+xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=40
 * Load bias: 1 Iu from a vbo copy into a diode of half the loads' width
 xmb5 vbl vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=80 l=2 nf=16 ad=11.6 as=13.05 pd=84.64 ps=95.22
 xmb6 vbl vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
