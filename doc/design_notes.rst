@@ -379,7 +379,8 @@ cannot fit above it. The fine steps came out 0.13 to 0.16 dB long. The cascode i
 and each load is four times the unit's width per current, biased from a local diode fed
 from vbo (VDSAT 0.15 V at ff_hot). The folding level is 16 % lower (the rcn resistor), so
 the pair keeps 0.12 V at ff_hot while the folding sinks keep 0.08 V at ss_cold. With the
-first-cut OTA_c the fine steps at ff_hot came out 0.06 to 0.08 dB long (gain bench, ff_hot).
+first-cut OTA_c the fine steps at ff_hot came out 0.06 to 0.08 dB long (gain bench, ff_hot). The folding level was raised again in noise attempt 3, once the
+pair's bodies were tied to VDD.
 
 Output common mode under mismatch, fine stage
 ---------------------------------------------
@@ -417,7 +418,8 @@ devices, which carry only 0.8 uA at ff_hot because their gates sit near the nMOS
 there, needed that long to pull the sinks' gates back. A tailed pair does not fit, because
 those gates are only 0.39 V above ground at ff_hot. The sinks are now W = 400 um and the
 amplifier's devices twice as wide (1.7 uA at ff_hot, 9 uA at tt), and X2 settles in 4.9 us
-at ff_hot.
+at ff_hot. This amplifier was replaced in noise attempt 3 (below) by a
+resistor-tailed one.
 
 Noise, attempt 2 of 3 (fine stage)
 ----------------------------------
@@ -514,3 +516,35 @@ of which is already there without mismatch (its cause was not traced). Stage 1 h
 slow CMFB path was not added to OTA_c. In the lvyield bench (40 samples, first-cut fine stage)
 the offsets lay within -5.3 to +6.0 mV (sigma 2.2 mV, 2.8 before), and every miss was the
 final output common mode, which is the fine stage's.
+
+Noise, attempt 3 of 3
+---------------------
+
+After attempt 2 of both stages the noise bench gave 35.0 nV/rtHz at tt, 36.1 at ss_hot, 35.3
+at ff_cold, 41.9 at ff_hot and 31.6 at ss_cold (signoff run of that revision, schematic with
+the bank extracted). The largest contributions after the X1 sinks were the folding sinks of
+both OTAs: at tt 6.4 nV/rtHz each in OTA_f, almost all thermal, and 4.6 each in OTA_c, a third
+of it flicker noise. Three changes were made:
+
+- OTA_c's folding sinks have L = 4 um at the same W/L, and 300 Ohm of degeneration instead of
+  200 Ohm.
+- OTA_f's folding sinks have about 800 Ohm of degeneration, with a matching resistor under
+  their diode.
+- OTA_f's pair and replica have their bodies at VDD, as in OTA_c, which lifts the common
+  source by about 0.12 V and makes room for a higher folding level (the rcn resistor back up
+  by 30 %) above the degeneration. The tail-less input CMFB amplifier then carried 85 uA at
+  ss_cold and fell into triode, so it was replaced by OTA_c's design, whose sources sit on a
+  5.3 kOhm tail resistor (15 uA a side at ss_cold, 7 uA at ff_hot and 1.08 V).
+
+The noise bench of the final design gives 34.0 nV/rtHz at tt, 35.0 at ss_hot and 38.7 at
+ff_hot (schematic, bank extracted); the figures of every corner are in the README. The row
+is met at every corner but ff_hot, where the X1 sinks and their resistors give about 32
+nV/rtHz alone. Their noise, about sqrt(2 k q VDD Rin1), grows with the supply, and more
+degeneration lowers their output resistance, which already sets bw_min at ss_hot (11.3 MHz
+against 10), so the row stays pending with this analysis. In the same testbench runs the
+fine common-mode loop kept 58.6 to 62.2 degrees and the fine input common-mode loop 66 to
+74 degrees (codes 2 and 14 at tt, ff_cold and ff_hot), the step error at ff_hot was 0.09 dB,
+and the settle bench at ff_hot and 1.08 V gave 0.98 us for the -12 to +16 dB change and
+2.31 us for the opposite one, whose slow tail at fast devices and low supply is not traced.
+Before this attempt that corner gave no value at all, because code 0 came out 4.6 dB below
+its programmed gain.
