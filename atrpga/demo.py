@@ -43,7 +43,7 @@ def main(argv=None):
     summary_axis.set_xlabel("gain code")
     summary_axis.grid(True, linewidth=0.3)
     summary_axis.legend(fontsize=8)
-    figure.suptitle("atrpga, schematic, tt 1.2 V 27 C (bw bench)", fontsize=10)
+    figure.suptitle("atrpga, schematic with the drawn bank extracted, tt 1.2 V 27 C (bw bench)", fontsize=10)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(out, dpi=90)

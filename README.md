@@ -22,62 +22,55 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/atrpga.toml` of this revision, on
-the schematic: kit transistors, resistors and capacitors, junction areas and estimated wire
-loads, with the control logic as the kit's cells at transistor level. The tt column is the
-typical corner (1.2 V, 27 C); the worst column is taken over tt, ss_cold, ss_hot, ff_cold
-and ff_hot (settle rows at 1.08 V). The limits are the specification's, and noise_stage2 is
-the project's own row. A pending row is not met at every corner yet, and `signoff/pending`
-gives its figure and cause. The run took 26 minutes on 8 cores.
+Every figure below comes from the one `signoff run signoff/atrpga.toml` that `.ci/run` made on
+a clean clone of this revision. The circuits are simulated as schematics (kit transistors,
+resistors and capacitors, junction areas and estimated wire loads), with the control logic
+as the kit's cells at transistor level and the drawn coarse current bank (atrpga_bank_c)
+extracted from its layout (capacitance only). OTA_c is not drawn yet, so the X rows
+(bw_min, bw_ratio and phase_margin) are judged with the bank extracted and OTA_c still a
+schematic. The tt column is the typical corner (1.2 V, 27 C); the worst column is taken over
+tt, ss_cold, ss_hot, ff_cold and ff_hot (settle rows at 1.08 V). The limits are the
+specification's; noise_stage2, settle_time_down, settle_cm_down, settle_pg, steer_lead and
+idd_off are the project's own rows. A pending row is not met at every corner yet, and
+`signoff/pending` gives its figure and cause.
 
-![Gain and -3 dB bandwidth of every code, schematic, tt](doc/gain_bw_tt.png)
+@@TABLE@@
+
+![Gain and -3 dB bandwidth of every code, tt, bank extracted](doc/gain_bw_tt.png)
 
 The plot is made by `make` (bw bench at tt, `atrpga/demo.py`).
 
-| row | limit | tt | worst over the corners | bench | netlist | status |
-|---|---|---|---|---|---|---|
-| function_typical | at most 0.5 dB | 0.24 | 0.24 at tt | function | schematic | met |
-| function | at most 2 dB | 0.24 | 3.89 at ff_hot | function | schematic | pending |
-| step_error | at most 0.25 dB | 0.0698 | 0.402 at ff_hot | gain | schematic | pending |
-| settle_time | at most 1 us | 0.0697 | 0.93 at ff_hot (1.08 V) | settle | schematic | met |
-| settle_cm | at most 50 mV | 19.4 | 19.4 at tt (1.08 V) | settle | schematic | met |
-| lv_yield | at least 0.95 | (ss_cold only) | 0.5 at ss_cold (40 samples) | lvyield | schematic | pending |
-| noise | at most 35 nV/rtHz | 55.3 | 69.2 at ff_hot | noise | schematic | pending |
-| supply_current | at most 3.2 mA | 3.06 | 3.06 at tt | idd | schematic | met |
-| bw_min | at least 10 MHz | 14.7 | 6.86 at ff_hot | bw | schematic | pending |
-| bw_ratio | at most 1.35 | 1.26 | 1.33 at ff_cold | bw | schematic | met |
-| phase_margin | at least 55 deg | 70.2 | 66.1 at ff_cold | pm | schematic | met |
-| startup | at most 10 us | 1.51 | 10.2 at ff_hot | startup | schematic | pending |
-| model_bw | at most 10 % | - | not measured | model | - | pending |
-| logic_bench | at most 0 | - | not measured | logic | - | pending |
-| logic_reset | at most 0 | - | not measured | logic | - | pending |
-| flow_violations | at most 0 | - | not measured | flow | - | pending |
-| flow_slack_slow | at least 0 ns | - | not measured | flow | - | pending |
-| flow_slack_fast | at least 0 ns | - | not measured | flow | - | pending |
-| hd3 | at most -50 dBc | (slow corners only) | -88.6 at ss_hot | hd3 | schematic | stretch, met |
-| settle_time_fast | at most 0.2 us | 0.0697 | 0.93 at ff_hot (1.08 V) | settle | schematic | stretch, missed |
-| noise_stage2 | at most 8 nV/rtHz | 20.8 | 34.1 at ff_hot | noise | schematic | pending |
+The drawn coarse current bank, checked alone by `signoff run signoff/atrpga_core.toml` (kind
+analog): zero DRC errors in the KLayout and Magic decks, an LVS match in netgen, and the
+planted layout fault caught by LVS. Its own row, the worst group-current error against the
+units' ratio, is 1.13 % at ss_cold (0.28 to 0.60 % at the other corners, extracted) against the project's limit of 1.0 % and is pending.
+
+![The drawn coarse current bank, 177.9 x 129.5 um](doc/bank_c_layout.png)
+
+@@TIME@@
 
 ## Use
 
-You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, yosys with read_slang, Python 3
-with the packages in `requirements.txt`, and the `signoff` command, the project's sign-off
-tool. Only a run that ends in `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means every failure
-is on the pending list.
+You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, yosys with read_slang, Magic,
+netgen and KLayout, Python 3 with the packages in `requirements.txt`, and the `signoff`
+command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is signed off;
+`SIGNOFF OPEN` means every failure is on the pending list.
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, synthesises the control logic to its transistor-level netlist, and runs the typical-corner gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
+| `make` | builds the gm/ID tables, the control logic's transistor-level netlist and the bank's layout, and runs the typical-corner gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
+| `make layout` | draws the coarse current bank into `build/layout/atrpga_bank_c.gds` |
 | `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make crossings` | outside CI: the gain, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
 
-`.ci/run` installs what these use and calls both.
+`.ci/run` installs what these use, calls `make` and `make test`, and prints its wall time.
 
 ## Ports
 
 | port | direction | description |
 |---|---|---|
 | vdd, vss | supply | 1.08 to 1.32 V |
-| inp, inn | input | from a 2.5 kOhm source per side at VDD/2 common mode |
+| inp, inn | input | from a 2.5 kOhm source per side at VDD/2 common mode; the IP draws 0.355 mA of DC from the source's common mode at tt, the same at every code (idd bench) |
 | outp, outn | output | 1 pF per side; common mode VDD/2 |
 | g3..g0 | input | gain code 0 to 14, gain = -12 + 2 g dB; 15 acts as 14; static, from sky130_fd_sc_hd buffers |
 | en | input | 1 runs; 0 turns every bias off and steers every group to its dummy |
@@ -90,9 +83,11 @@ fine code f = g mod 3.
 | folder | contents |
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `atrpga.spice`; `atrpga_ctrl.spice` is generated from `rtl/` |
-| `rtl/` | the control logic in SystemVerilog and its yosys script |
+| `rtl/` | the control logic in SystemVerilog, written in the kit's cells so that every select line passes the same gates, and its yosys script |
+| `layout/` | the gdstk script that draws the coarse current bank from the kit's device cells |
+| `crossings/` | the corner crossings, outside CI |
 | `benches/` | one ngspice deck a specification row |
 | `atrpga/` | gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the IP's sign-off configuration, the drawn bank's own configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases, and the planted faults |
-| `doc/` | datasheet notes, design review and design notes |
+| `doc/` | design review, design notes and the plots |
