@@ -548,3 +548,26 @@ and the settle bench at ff_hot and 1.08 V gave 0.98 us for the -12 to +16 dB cha
 2.31 us for the opposite one, whose slow tail at fast devices and low supply is not traced.
 Before this attempt that corner gave no value at all, because code 0 came out 4.6 dB below
 its programmed gain.
+
+Load bias of OTA_c after attempt 3
+----------------------------------
+
+In noise attempt 3 OTA_c's folding-bias diode (xmb2) went to L = 4 um, while its copy that
+feeds the loads' bias diode (xmb6) stayed at W = 4 um, L = 2 um. The copy no longer matches
+its diode, so the pMOS loads carry about 15 % more: in the CI run of that revision OTA_c drew
+0.900 mA against 0.769 mA, the supply current rose to 3.231 mA at tt (3.125 mA before), and
+at ss_cold OTA_c's output common mode ended at 0.604 V after the supply ramp, outside the
+startup bench's band of 40 mV (idd and startup benches). Giving xmb6 the diode's geometry
+(W = 8 um, L = 4 um) restores the ratio; that change is not simulated yet, so both rows are
+pending.
+
+Phase-margin bench memory and CI time
+-------------------------------------
+
+With the drawn bank extracted each ngspice of the pm bench holds about 1.4 GB. Three parts a
+corner at five corners, with other simulations beside them, ran the 24 GB machine out of
+memory, and the kernel killed one part at ss_cold. The bench now runs in one part a corner
+by default. In the next CI run a corner then took 25 to 35 minutes, and the tt corner passed
+the 30-minute time-out of a bench, so the pm bench has a time-out of 60 minutes. That run of
+.ci/run took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at.
+

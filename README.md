@@ -23,7 +23,8 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 ## Results
 
 Every figure below comes from the one `signoff run signoff/atrpga.toml` that `.ci/run` made on
-a clean clone of this revision. The circuits are simulated as schematics (kit transistors,
+a clean clone with the circuits and benches of this revision; the commits after it change only
+documents, the pending list and the pm bench's time-out. The circuits are simulated as schematics (kit transistors,
 resistors and capacitors, junction areas and estimated wire loads), with the control logic
 as the kit's cells at transistor level and the drawn coarse current bank (atrpga_bank_c)
 extracted from its layout (capacitance only). OTA_c is not drawn yet, so the X rows
@@ -34,7 +35,34 @@ specification's; noise_stage2, settle_time_down, settle_cm_down, settle_pg, stee
 idd_off are the project's own rows. A pending row is not met at every corner yet, and
 `signoff/pending` gives its figure and cause.
 
-@@TABLE@@
+| row | limit | tt | worst over the corners | bench | status |
+|---|---|---|---|---|---|
+| function_typical | at most 0.5 dB | 0.232 | 0.232 at tt | function | met |
+| function | at most 2 dB | 0.232 | 1.68 at ss_hot | function | met |
+| step_error | at most 0.25 dB | 0.0258 | 0.0644 at ff_hot | gain | met |
+| settle_time | at most 1 us | 0.0693 | 0.976 at ff_hot (1.08 V) | settle | met |
+| settle_cm | at most 50 mV | 14.8 | 16.6 at ff_cold (1.08 V) | settle | met |
+| lv_yield | at least 0.95 | (ss_cold only) | 1 at ss_cold, mean of 40 samples | lvyield | met |
+| noise | at most 35 nV/rtHz | 34 | 38.7 at ff_hot | noise | pending |
+| supply_current | at most 3.2 mA | 3.23 | 3.23 at tt | idd | pending |
+| bw_min | at least 10 MHz | 21.5 | 11.3 at ss_hot | bw | met |
+| bw_ratio | at most 1.35 | 1.21 | 1.3 at ss_hot | bw | met |
+| phase_margin | at least 55 deg | timed out | 56.6 at ff_cold (the other three corners 58.7 to 63.9) | pm | not judged: the tt run passed the 30-minute time-out, which is 60 minutes now |
+| startup | at most 10 us | 3.81 | 4.97 at ss_hot; ss_cold fails its o1 common-mode band (0.604 V) | startup | pending |
+| model_bw | at most 10 % | - | not measured | model | pending |
+| logic_bench | at most 0 | - | not measured | logic | pending |
+| logic_reset | at most 0 | - | not measured | logic | pending |
+| flow_violations | at most 0 | - | not measured | flow | pending |
+| flow_slack_slow | at least 0 ns | - | not measured | flow | pending |
+| flow_slack_fast | at least 0 ns | - | not measured | flow | pending |
+| noise_stage2 | at most 8 nV/rtHz | 12.6 | 15.6 at ff_hot | noise | pending |
+| settle_time_down | at most 1 us | 0.219 | 2.31 at ff_hot (1.08 V) | settle | pending |
+| settle_cm_down | at most 50 mV | 17.6 | 23.2 at ss_cold (1.08 V) | settle | met |
+| settle_pg | at most 6.5 mV | 1.33 | 1.51 at ss_cold (1.08 V) | settle | met |
+| steer_lead | at least 0 ns | 3.67 | 1.71 at ff_hot (1.08 V) | settle | met |
+| idd_off | at most 5 uA | 0.12 | 10.9 at ff_hot; none at ss_cold (startup bench failed there) | startup | pending |
+| hd3 | at most -50 dBc | (slow corners only) | -95.6 at ss_hot | hd3 | stretch, met |
+| settle_time_fast | at most 0.2 us | 0.0693 | 0.976 at ff_hot (1.08 V) | settle | stretch, missed |
 
 ![Gain and -3 dB bandwidth of every code, tt, bank extracted](doc/gain_bw_tt.png)
 
@@ -47,7 +75,10 @@ units' ratio, is 1.13 % at ss_cold (0.28 to 0.60 % at the other corners, extract
 
 ![The drawn coarse current bank, 177.9 x 129.5 um](doc/bank_c_layout.png)
 
-@@TIME@@
+That `.ci/run` took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at. The pm
+bench dominates: it runs in one process a corner (three parts a corner ran the machine out of
+memory once the bank was extracted), 124 AC runs that take 25 to 35 minutes a corner when
+every bench runs at once, and the 40 lvyield samples and five settle runs come next.
 
 ## Use
 
