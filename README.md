@@ -47,7 +47,7 @@ idd_off are the project's own rows. A pending row is not met at every corner yet
 | supply_current | at most 3.2 mA | 3.23 | 3.23 at tt | idd | pending |
 | bw_min | at least 10 MHz | 21.5 | 11.3 at ss_hot | bw | met |
 | bw_ratio | at most 1.35 | 1.21 | 1.3 at ss_hot | bw | met |
-| phase_margin | at least 55 deg | timed out | 56.6 at ff_cold (the other three corners 58.7 to 63.9) | pm | not judged: the tt run passed the 30-minute time-out, which is 60 minutes now |
+| phase_margin | at least 55 deg | 62.2 (signal and CMFB loops only) | 56.6 at ff_cold (ss_cold 60.5, ff_hot 58.7, ss_hot 63.9) | pm | not judged in that run: at tt the bench passed the 30-minute time-out, now 60 minutes, after every code's loops but before the VDD/2 buffer's; the tt figure is read from those loops' files with the bench's own measurement |
 | startup | at most 10 us | 3.81 | 4.97 at ss_hot; ss_cold fails its o1 common-mode band (0.604 V) | startup | pending |
 | model_bw | at most 10 % | - | not measured | model | pending |
 | logic_bench | at most 0 | - | not measured | logic | pending |
