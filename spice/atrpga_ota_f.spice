@@ -92,7 +92,8 @@ xclag vtr vdd sky130_fd_pr__cap_mim_m3_1 w=38 l=38
 xmrep rcn vcmi sref vdd sky130_fd_pr__pfet_01v8_lvt w=68.6667 l=0.5 nf=13 ad=10.72 as=10.72 pd=78.01 ps=78.01
 xmrepb sref pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 * Compare the pair source (tail) with sref, because tail follows the X common mode.
-* Sources on a 5.3k tail resistor, so the amplifier carries 20 to 30 uA at every corner; with grounded
+* Sources on a 5.3k tail resistor, so the amplifier carries 15 uA a side at ss_cold and 7 uA at ff_hot and
+* 1.08 V (gain bench); with grounded
 * sources it carried 0.8 uA at ff_hot, where xg then took 17 us to recover after enable.
 * Wide at L=2 for a small VGS (headroom over the resistor) and a high gm/gds.
 xm11 dci tail cst vss sky130_fd_pr__nfet_01v8_lvt w=80 l=2 nf=8 ad=11.6 as=14.5 pd=82.32 ps=102.9
