@@ -111,7 +111,7 @@ xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1
 xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=44
 * Diode of the pMOS loads, 1 Iu at a quarter of their width
 xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
-xmb6 vbp vbn sb6 vss sky130_fd_pr__nfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb6 vbp vbn sb6 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrb6 sb6 vss vss sky130_fd_pr__res_high_po w=1 l=18
 xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
