@@ -14,10 +14,10 @@ vcode2 code2 0 dc {vdd}
 vcode3 code3 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* Newton from the initial guess fails here, so go straight to source stepping; KLU suits
-* this size. The idle output is flat to 1 uV from the operating point on, so 1.5 us of
-* transient shows the settled values.
-.option klu noopiter gminsteps=0
+* Dynamic gmin stepping after Newton finds the operating point; source stepping alone now
+* fails here. KLU suits this size. The idle output is flat to 1 uV from the operating point
+* on, so 1.5 us of transient shows the settled values.
+.option klu
 
 .control
 set num_threads=1

@@ -34,9 +34,9 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
-* Newton from the initial guess fails here, so go straight to source stepping; that
-* halves each operating point and finds the same one. KLU suits this size.
-.option klu noopiter gminsteps=0
+* Source stepping alone now fails here and falls back to a transient; dynamic gmin stepping
+* after Newton finds the same operating point (to 1 uV) in 40 % of the time. KLU suits this size.
+.option klu
 
 .control
 set num_threads=1

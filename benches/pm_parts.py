@@ -11,11 +11,10 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pm.sp"
 
-# One part by default. With the drawn bank extracted each ngspice holds about 1.4 GB, and three
-# parts at each of five corners, with other simulations beside them, ran a 24 GB machine out of memory,
-# so PM_PARTS > 1 is only for a machine with the memory to spare. The last part also measures
-# the references at code 14.
-PARTS = int(os.environ.get("PM_PARTS", "1"))
+# Two parts by default. Each ngspice holds about 1.35 GB, almost all of it the kit's models, so
+# two parts at each of five corners beside the other benches stay within 24 GB; three parts ran
+# that machine out of memory. The last part also measures the references at code 14.
+PARTS = int(os.environ.get("PM_PARTS", "2"))
 
 
 def code_ranges(parts):

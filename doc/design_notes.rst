@@ -558,8 +558,9 @@ its diode, so the pMOS loads carry about 15 % more: in the CI run of that revisi
 0.900 mA against 0.769 mA, the supply current rose to 3.231 mA at tt (3.125 mA before), and
 at ss_cold OTA_c's output common mode ended at 0.604 V after the supply ramp, outside the
 startup bench's band of 40 mV (idd and startup benches). Giving xmb6 the diode's geometry
-(W = 8 um, L = 4 um) restores the ratio; that change is not simulated yet, so both rows are
-pending.
+(W = 8 um, L = 4 um) restores the ratio. With it the idd bench at tt gives 3.168 mA (OTA_c
+0.836 mA), and the startup bench ends within its bands at every corner, 5.75 us at ss_cold
+and 3.43 us at tt (schematic with the drawn bank extracted).
 
 Phase-margin bench memory and CI time
 -------------------------------------
@@ -570,4 +571,17 @@ memory, and the kernel killed one part at ss_cold. The bench now runs in one par
 by default. In the next CI run a corner then took 25 to 35 minutes, and the tt corner passed
 the 30-minute time-out of a bench, so the pm bench has a time-out of 60 minutes. That run of
 .ci/run took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at.
+
+Operating points after the fine stage's output-CM path
+------------------------------------------------------
+
+Since the fine stage gained its slow output common-mode path, source stepping alone no
+longer finds the operating point: it fails and ngspice falls back to a transient operating
+point, so every ac of the AC benches took 27 to 34 s (an op-only deck of the pm bench's
+wiring at tt, code 14, beside other runs). Newton followed by ngspice's default dynamic gmin
+stepping (KLU, no other option) found the same point to 1 uV in 11 to 12 s on the same deck;
+optran alone took 17 s and a longer first Newton (itl1 = 400) 16 s. The bw, gain, lvyield and
+pm benches now use the default sequence. The pm bench at tt then took 18 min 33 s in one
+part beside other runs, with every margin as before (62.2 degrees least, o2 common mode), and
+it now runs in two parts a corner.
 
