@@ -38,10 +38,11 @@ build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl_core.sv rtl/atrpga_ctrl.sv build/ct
 spice/atrpga_ctrl.spice: build/ctrl/atrpga_ctrl.json atrpga/ctrl_spice.py
 	$(PYTHON) -m atrpga.ctrl_spice $< $@
 
-# drawn coarse core: kit device cells from Magic, placed and wired by gdstk
-layout: build/layout/atrpga_bank_c.gds
+# drawn coarse core, bank and amplifier: kit device cells from Magic, placed and wired by gdstk
+layout: build/layout/atrpga_bank_c.gds build/layout/atrpga_ota_c.gds
 
-build/layout/atrpga_bank_c.gds: layout/atrpga_core_c.py spice/atrpga_bank_c.spice
+build/layout/atrpga_bank_c.gds build/layout/atrpga_ota_c.gds &: layout/atrpga_core_c.py \
+		spice/atrpga_bank_c.spice spice/atrpga_ota_c.spice
 	$(PYTHON) layout/atrpga_core_c.py --out build/layout
 
 # typical-corner demonstration: gain and bandwidth at every code

@@ -102,25 +102,7 @@ def make_devices(build):
                                      f"w 8 l 0.35 nf {fingers} guard 1 botc 0 viagb 100")
         side = HOLD_SIDE[group]
         devices[f"hold{group}"] = ("sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}")
-
-    script = ["drc off"]
-    for name, (device, options) in devices.items():
-        script.append(DEVICE_TCL.format(name=f"dev_{name}", device=device, instance=name, options=options))
-    script.append("quit -noprompt\n")
-    build.mkdir(parents=True, exist_ok=True)
-    (build / "devices.tcl").write_text("\n".join(script))
-    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
-    print("layout: drawing device cells in Magic")
-    with open(build / "magic.log", "w") as log:
-        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
-                       cwd=build, check=True, stdin=subprocess.DEVNULL, stdout=log, stderr=log)
-
-    cells = {}
-    for name in devices:
-        library = gdstk.read_gds(str(build / f"dev_{name}.gds"))
-        top = next(cell for cell in library.cells if cell.name == f"dev_{name}")
-        cells[name] = top.references[0].cell
-    return cells
+    return run_magic(build, devices, "dev")
 
 
 def track_order(nets):
@@ -297,6 +279,317 @@ def draw_switch_wiring(cell, x, y, fingers, drain, gate, trunk_y, trunk_span):
         trunk_span[net][1] = max(trunk_span[net][1], drop_x)
 
 
+# Operational amplifier: placement rows from the bottom, each with its wiring channel above.
+# A unit is (cell key, schematic instance, nets override); split devices repeat their instance.
+OTA_SCHEMATIC = ROOT / "spice" / "atrpga_ota_c.spice"
+OTA_PORTS = ["vdd", "vss", "xp", "xn", "sinkp", "sinkn", "yp", "yn", "sensep", "sensen",
+             "vcmi", "vcmo", "pg", "ena", "enb"]
+
+# Per-finger widths are the schematic's W / nf; only the finger count is split between units
+OTA_MOS = {
+    "m15": ("nfet_01v8_lvt", 20, 1, 25),
+    "m15_dummy": ("nfet_01v8_lvt", 20, 1, 2),
+    "m3": ("nfet_01v8", 8, 4, 21),
+    "m3_trim": ("nfet_01v8", 4, 4, 1),
+    "mb2": ("nfet_01v8", 8, 4, 1),
+    "m4": ("nfet_01v8_lvt", 4.25, 0.5, 4),
+    "m8": ("nfet_01v8_lvt", 4, 0.5, 8),
+    "m9": ("nfet_01v8_lvt", 4, 1, 4),
+    "m9c": ("nfet_01v8_lvt", 6.8, 0.5, 2),
+    "m9pn": ("nfet_01v8_lvt", 4, 1, 2),
+    "m11": ("nfet_01v8_lvt", 10, 2, 8),
+    "mb4": ("nfet_01v8_lvt", 4.25, 0.5, 1),
+    "mb8": ("nfet_01v8_lvt", 4, 0.5, 1),
+    "enable_n": ("nfet_01v8", 1, 0.15, 1),
+    "m1": ("pfet_01v8_lvt", 5, 0.5, 55),
+    "m1_dummy": ("pfet_01v8_lvt", 5, 0.5, 4),
+    "tail": ("pfet_01v8_lvt", 5, 2, 32),
+    "m5": ("pfet_01v8_lvt", 10, 4, 32),
+    "m7": ("pfet_01v8_lvt", 5, 0.5, 56),
+    "m10": ("pfet_01v8_lvt", 4, 1, 8),
+    "m10pn": ("pfet_01v8_lvt", 4, 1, 4),
+    "mrep": ("pfet_01v8_lvt", 5.288, 0.5, 13),
+    "mbias": ("pfet_01v8_lvt", 5, 2, 4),
+    "m13": ("pfet_01v8_lvt", 4, 2, 16),
+    "enable_p": ("pfet_01v8", 1, 0.15, 1),
+}
+
+# Resistor arrays: generator, strip width and length, and the strips as (instance, segments)
+OTA_RESISTORS = {
+    "r3": ("res_high_po_5p73", 21.5, 18, [("xr3p", 1), ("xr3n", 1)]),
+    "r15": ("res_high_po_0p69", 5, 7.5, [(None, 1)] + [(name, 1) for name in
+                                          ["xr15p", "xr15n", "xr15n", "xr15p"] * 2] + [(None, 1)]),
+    "rbo": ("res_high_po_0p35", 0.35, 25, [("xrbp", 20), ("xrbn", 20)]),
+    "rs": ("res_high_po_0p35", 0.35, 25, [("xrsp", 6), ("xrsn", 6)]),
+    "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
+    "rcn": ("res_high_po_0p69", 1, 11, [("xrcn", 4)]),
+    "rct": ("res_high_po_0p69", 1, 15, [("xrct", 1)]),
+    "rz": ("res_high_po_0p69", 1, 3, [("xrzp", 1), ("xrzn", 1)]),
+}
+
+OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}
+
+OTA_ROWS = [
+    [("cac", "xcacp"), ("cac", "xcacn"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
+    [("r15", None), ("r3", None), ("rb", None), ("rct", None), ("rcn", None), ("rz", None), ("rbo", None),
+     ("rs", None)],
+    [("m15_dummy", "dummy_n"), ("m15", "xm15p"), ("m15", "xm15n"), ("m15", "xm15n"), ("m15", "xm15p"),
+     ("m15_dummy", "dummy_n")],
+    [("m3", "xm3p"), ("m3_trim", "xm3pt"), ("mb2", "xmb2"), ("mb2", "xmb6"), ("m3_trim", "xm3nt"), ("m3", "xm3n")],
+    [("m4", "xm4p"), ("m4", "xm4n"), ("mb4", "xmb4"), ("m9c", "xm9c"), ("m9", "xm9"), ("m9pn", "xm9p"),
+     ("m9pn", "xm9n"), ("m11", "xm11"), ("m11", "xm12"), ("m8", "xm8p"), ("m8", "xm8n"), ("mb8", "xmb8")]
+    + [("enable_n", name) for name in ["xme_vbn", "xme_vcn", "xme_vbo", "xme_xg", "xme_tail", "xme_sref"]],
+    [("m1_dummy", "dummy_p"), ("m1", "xm1p_0"), ("m1", "xm1n_0"), ("m1", "xm1n_1"), ("m1", "xm1p_1"),
+     ("m1_dummy", "dummy_p")],
+    [("m1_dummy", "dummy_p"), ("m1", "xm1n_0"), ("m1", "xm1p_0"), ("m1", "xm1p_1"), ("m1", "xm1n_1"),
+     ("m1_dummy", "dummy_p")],
+    [("tail", "xmtail")] * 4,
+    [("m5", "xm5p"), ("m5", "xm5n")],
+    [("m5", "xm5n"), ("m5", "xm5p")],
+    [("m5", "xm5p"), ("m5", "xm5n")],
+    [("m5", "xm5n"), ("m5", "xm5p")],
+    [("m7", "xm7p"), ("m5", "xmb5"), ("m7", "xm7n")],
+    [("m10", "xm10"), ("m10pn", "xm10p"), ("m10pn", "xm10n"), ("m13", "xm13"), ("m13", "xm14"),
+     ("mrep", "xmrep"), ("mbias", "xmrepb"), ("mbias", "xmb1"), ("mbias", "xmb3"), ("mbias", "xmb7")]
+    + [("enable_p", name) for name in ["xme_ap", "xme_an", "xme_dcm", "xme_dci"]],
+]
+
+RISER_PITCH = 0.9
+CHANNEL_PITCH = 1.0
+SPINE_PITCH = 1.2
+
+
+def read_instances(path):
+    """Instance name to its nets, from the subcircuit's device lines."""
+    instances = {}
+    for line in path.read_text().splitlines():
+        if line.startswith("x"):
+            fields = line.split()
+            nets = [field for field in fields[1:] if not field.startswith("sky130") and "=" not in field]
+            instances[fields[0]] = nets
+    return instances
+
+
+def make_ota_devices(build):
+    devices = {}
+    for key, (model, width, length, fingers) in OTA_MOS.items():
+        devices[key] = (f"sky130_fd_pr__{model}", f"w {width} l {length} nf {fingers} guard 1 botc 0 viagt 100")
+    for key, (model, width, length, strips) in OTA_RESISTORS.items():
+        count = sum(segments for _, segments in strips)
+        devices[key] = (f"sky130_fd_pr__{model}", f"w {width} l {length} nx {count} wmax {width} viagt 100")
+    for key, side in OTA_CAPS.items():
+        devices[key] = ("sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}")
+    return run_magic(build, devices, "ota")
+
+
+def run_magic(build, devices, prefix):
+    script = ["drc off"]
+    for name, (device, options) in devices.items():
+        script.append(DEVICE_TCL.format(name=f"{prefix}_{name}", device=device, instance=name, options=options))
+    script.append("quit -noprompt\n")
+    build.mkdir(parents=True, exist_ok=True)
+    (build / "devices.tcl").write_text("\n".join(script))
+    rcfile = Path(os.environ["PDK_ROOT"]) / "sky130A" / "libs.tech" / "magic" / "sky130A.magicrc"
+    print(f"layout: drawing {len(devices)} device cells in Magic")
+    with open(build / "magic.log", "w") as log:
+        subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(rcfile), "devices.tcl"],
+                       cwd=build, check=True, stdin=subprocess.DEVNULL, stdout=log, stderr=log)
+    cells = {}
+    for name in devices:
+        library = gdstk.read_gds(str(build / f"{prefix}_{name}.gds"))
+        top = next(cell for cell in library.cells if cell.name == f"{prefix}_{name}")
+        cells[name] = top.references[0].cell
+    return cells
+
+
+def boxes(cell, layer):
+    return sorted([tuple(map(tuple, polygon.bounding_box())) for polygon in cell.polygons
+                   if (polygon.layer, polygon.datatype) == layer], key=lambda box: (box[0][0], box[0][1]))
+
+
+def via1_flat(cell, x, y):
+    """Via 1 on a horizontal metal 1 bar 0.23 um tall, with a pad that encloses it by 0.07 um."""
+    rect(cell, VIA1, x - 0.075, y - 0.075, x + 0.075, y + 0.075)
+    rect(cell, MET1, x - 0.175, y - 0.145, x + 0.175, y + 0.145)
+    rect(cell, MET2, x - 0.16, y - 0.16, x + 0.16, y + 0.16)
+
+
+class Row:
+    """Devices side by side on one base line, and the risers they need into the channel above."""
+
+    def __init__(self, cell, base):
+        self.cell = cell
+        self.base = base
+        self.x = 0.0
+        self.top = base
+        self.risers = []
+
+    def riser(self, net, x, y, via=True):
+        if via:
+            via2(self.cell, x, y)
+        self.risers.append((net, x, y))
+
+    def place(self, device):
+        (x0, y0), (x1, y1) = device.bounding_box()
+        origin = (self.x - x0, self.base - y0)
+        self.cell.add(gdstk.Reference(device, origin))
+        self.top = max(self.top, self.base + y1 - y0 + 0.6)
+        return origin, self.x + x1 - x0
+
+    def add_mos(self, device, nets):
+        drain, gate, source, body = nets
+        (ox, oy), right = self.place(device)
+        metal1 = [((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)) for (x0, y0), (x1, y1) in boxes(device, MET1)]
+        (_, diff_y0), (_, diff_y1) = next(iter(boxes(device, (65, 20))))
+        diff_y0, diff_y1 = diff_y0 + oy, diff_y1 + oy
+        strips = sorted(box for box in metal1 if abs(box[0][1] - diff_y0) < 0.05 and abs(box[1][1] - diff_y1) < 0.05)
+        ring = max(metal1, key=lambda box: box[1][1])
+        pads = [box for box in metal1 if box[0][1] > diff_y1 and box is not ring]
+
+        # Gate bar over the poly contacts, out to the riser zone
+        gate_y = snap((pads[0][0][1] + pads[0][1][1]) / 2)
+        zone = [snap(right + 0.6 + RISER_PITCH * k) for k in range(3)]
+        rect(self.cell, MET1, pads[0][0][0], pads[0][0][1], zone[0] + 0.175, pads[0][1][1])
+        via1_flat(self.cell, zone[0], gate_y)
+        self.riser(gate, zone[0], gate_y)
+
+        # Drain and source tracks across the strips
+        drain_y = snap(diff_y1 - 0.3)
+        source_y = drain_y - 0.5
+        for index, ((x0, _), (x1, _)) in enumerate(strips):
+            via1(self.cell, snap((x0 + x1) / 2), source_y if index % 2 == 0 else drain_y)
+        for net, y, x_end in ((drain, drain_y, zone[1]), (source, source_y, zone[2])):
+            track(self.cell, strips[0][0][0], x_end + 0.2, y)
+            self.riser(net, x_end, y)
+
+        # Well or substrate ring
+        ring_x = snap(ring[0][0] + 0.5)
+        ring_y = snap((ring[0][1] + ring[1][1]) / 2)
+        via1_flat(self.cell, ring_x, ring_y)
+        self.riser(body, ring_x, ring_y)
+        self.x = zone[-1] + 1.2
+
+    def add_resistors(self, device, strips):
+        (ox, oy), right = self.place(device)
+        metal1 = [((x0 + ox, y0 + oy), (x1 + ox, y1 + oy)) for (x0, y0), (x1, y1) in boxes(device, MET1)]
+        ring = max(metal1, key=lambda box: box[1][1])
+        pads = [box for box in metal1 if box is not ring]
+        (_, cell_y0), (_, cell_y1) = device.bounding_box()
+        centre_y = oy + (cell_y0 + cell_y1) / 2
+        top_pads = sorted((box for box in pads if box[0][1] > centre_y), key=lambda box: box[0][0])
+        bottom_pads = sorted((box for box in pads if box[1][1] < centre_y), key=lambda box: box[0][0])
+        ends = {"top": top_pads, "bottom": bottom_pads}
+        zone_x = snap(right + 0.6)
+        for end, nets in (("top", [top for top, _ in strips]), ("bottom", [bottom for _, bottom in strips])):
+            end_pads = ends[end]
+            outer = sorted({net for net in nets if not net.startswith("_")}, key=nets.index)
+            pad_y = snap((end_pads[0][0][1] + end_pads[0][1][1]) / 2)
+            for index, net in enumerate(nets):
+                if net.startswith("_") and index + 1 < len(nets) and nets[index + 1] == net:
+                    (x0, y0), _ = end_pads[index]
+                    _, (x1, y1) = end_pads[index + 1]
+                    rect(self.cell, MET1, x0, y0, x1, y1)
+            for order, net in enumerate(outer):
+                y = pad_y + (order - (len(outer) - 1) / 2) * 0.6
+                columns = [index for index, other in enumerate(nets) if other == net]
+                for index in columns:
+                    (x0, _), (x1, _) = end_pads[index]
+                    via1(self.cell, snap((x0 + x1) / 2), y)
+                (first_x, _), _ = end_pads[columns[0]]
+                track(self.cell, first_x, zone_x + 0.2, y)
+                self.riser(net, zone_x, y)
+                zone_x += RISER_PITCH
+        ring_x = snap(ring[0][0] + 0.5)
+        ring_y = snap((ring[0][1] + ring[1][1]) / 2)
+        via1_flat(self.cell, ring_x, ring_y)
+        self.riser("vss", ring_x, ring_y)
+        self.x = zone_x + 1.2
+
+    def add_cap(self, device, top, bottom):
+        """Both plates leave on metal 4 stubs, because metal 3 must keep 1.34 um from the cap."""
+        (ox, oy), right = self.place(device)
+        (_, _), (_, plate_y1) = boxes(device, MET3)[0]
+        plates = sorted(boxes(device, MET4), key=lambda box: (box[1][0] - box[0][0]) * (box[1][1] - box[0][1]))
+        via_y = snap(plate_y1 + oy + 1.6)
+        for net, ((x0, _), (x1, y1)), offset in ((top, plates[-1], 2.0), (bottom, plates[0], None)):
+            x = snap(x0 + ox + offset if offset else (x0 + x1) / 2 + ox)
+            column(self.cell, x, y1 + oy - 0.5, via_y + 0.25, width=0.48, layer=MET4)
+            via3(self.cell, x, via_y)
+            self.riser(net, x, via_y, via=False)
+        self.top = max(self.top, via_y + 0.8)
+        self.x = right + 1.5
+
+
+def resistor_strips(instances, strips):
+    """(top net, bottom net) for every strip, series segments joined end to end."""
+    nets = []
+    for name, segments in strips:
+        if name is None:
+            nets.append(("vss", "vss"))
+            continue
+        first, last = instances[name][:2]
+        nodes = [first] + [f"_{name}_{k}" for k in range(1, segments)] + [last]
+        for k in range(segments):
+            low, high = nodes[k], nodes[k + 1]
+            nets.append((high, low) if k % 2 == 0 else (low, high))
+    return nets
+
+
+def draw_ota(library, devices):
+    cell = gdstk.Cell("atrpga_ota_c")
+    library.add(cell)
+    instances = read_instances(OTA_SCHEMATIC)
+    instances["dummy_n"] = ["vss"] * 4
+    instances["dummy_p"] = ["vdd"] * 4
+    base = 0.0
+    channels = []
+    for units in OTA_ROWS:
+        row = Row(cell, base)
+        for key, name in units:
+            if key in OTA_MOS:
+                row.add_mos(devices[key], instances[name])
+            elif key in OTA_RESISTORS:
+                row.add_resistors(devices[key], resistor_strips(instances, OTA_RESISTORS[key][3]))
+            else:
+                top, bottom = instances[name]
+                row.add_cap(devices[key], top, bottom)
+
+        # Channel above the row, one trunk a net
+        nets = sorted({net for net, _, _ in row.risers}, key=lambda net: (net not in ("vdd", "vss"), net))
+        trunk_y = {net: row.top + 0.8 + CHANNEL_PITCH * index for index, net in enumerate(nets)}
+        for net, x, y in row.risers:
+            column(cell, x, y - 0.25, trunk_y[net] + 0.25)
+            via2(cell, x, trunk_y[net])
+        channels.append((trunk_y, {net: [x for other, x, _ in row.risers if other == net] for net in nets}))
+        base = row.top + 0.8 + CHANNEL_PITCH * len(nets) + 1.0
+        print(f"layout: OTA row {len(channels)}, {len(units)} units, {len(nets)} nets, {row.x:.1f} um wide")
+
+    # Spines on the left for the ports and every net that spans two channels
+    spans = {}
+    for trunk_y, _ in channels:
+        for net in trunk_y:
+            spans[net] = spans.get(net, 0) + 1
+    spine_nets = sorted((net for net, count in spans.items() if count > 1 or net in OTA_PORTS),
+                        key=lambda net: (net not in ("vdd", "vss"), net))
+    spine_x = {net: -2.0 - SPINE_PITCH * index for index, net in enumerate(spine_nets)}
+    spine_y = {net: [] for net in spine_nets}
+    for trunk_y, risers in channels:
+        for net, y in trunk_y.items():
+            start = min(risers[net]) - 0.25
+            end = max(risers[net]) + 0.25
+            if net in spine_x:
+                start = spine_x[net] - 0.25
+                via2(cell, spine_x[net], y)
+                spine_y[net].append(y)
+            track(cell, start, end, y)
+    for net, x in spine_x.items():
+        low, high = min(spine_y[net]), max(spine_y[net])
+        column(cell, x, low - 0.25, high + 0.25)
+        if net in OTA_PORTS:
+            label(cell, MET3, net, x, high)
+    return cell
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", default="build/layout")
@@ -312,6 +605,16 @@ def main():
     library.write_gds(str(build / "atrpga_bank_c.gds"))
     (x0, y0), (x1, y1) = bank.bounding_box()
     print(f"layout: wrote {build / 'atrpga_bank_c.gds'} ({x1 - x0:.1f} x {y1 - y0:.1f} um)")
+
+    # Coarse-stage amplifier in its own library, because Magic names the device cells by their sizes
+    ota_devices = make_ota_devices(build / "devices_ota")
+    ota_library = gdstk.Library("atrpga_ota_c")
+    for device in ota_devices.values():
+        ota_library.add(device)
+    ota = draw_ota(ota_library, ota_devices)
+    ota_library.write_gds(str(build / "atrpga_ota_c.gds"))
+    (x0, y0), (x1, y1) = ota.bounding_box()
+    print(f"layout: wrote {build / 'atrpga_ota_c.gds'} ({x1 - x0:.1f} x {y1 - y0:.1f} um)")
 
 
 if __name__ == "__main__":
