@@ -571,3 +571,37 @@ by default. In the next CI run a corner then took 25 to 35 minutes, and the tt c
 the 30-minute time-out of a bench, so the pm bench has a time-out of 60 minutes. That run of
 .ci/run took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at.
 
+
+Fine-stage tail after the +16 to -12 dB code change
+---------------------------------------------------
+
+At ff_hot and 1.08 V the settle bench gave 2.34 us for the +16 to -12 dB change (settle bench,
+ff_hot, 1.08 V). The final output there is only 5.5 mV, so the band is 55 uV. In a testbench
+copy of the settle bench that saves the fine stage's nodes, the output sat 2.5 mV (45 %) short
+of its final value 0.1 us after the change and recovered with a time constant of about 0.7 us.
+The creeping node is the class-AB nMOS gate of OTA_f (gp8 and gn8). The change moves each
+output pMOS gate by 20 to 25 mV, cacp copies that step onto the nMOS gate, and rbp drains it
+with a time constant of about 2 rbp cacp, because the pMOS gate must move against it to keep
+the output current. While it drains, the output stage needs a differential drive that OTA_f's
+first stage (gain about 85 at this corner) can only give from an input error, about 0.4 mV at
+X2. The slow common-mode path (vtr moved 7 mV) and the bias nodes were not the cause.
+
+Each rbp is now 150 um long instead of 500 um, so the class-AB corner moves from about 0.4 to
+1.4 MHz. In the testbench copy the fine stage's gain then holds within 0.5 % from 0.1 us on.
+
+======================  ==============  ========  =======
+bench and corner        figure          before    after
+======================  ==============  ========  =======
+settle, ff_hot, 1.08 V  settle_down_us  2.34      1.48
+settle, ff_hot, 1.08 V  settle_us       0.69      0.068
+settle, ff_hot, 1.08 V  cm_down, mV     19.03     19.03
+settle, ff_hot, 1.08 V  pg, mV          0.85      0.85
+bw, ss_hot              bw_min, MHz               11.50
+bw, ss_hot              bw_ratio                  1.286
+======================  ==============  ========  =======
+
+The row is still missed. What remains is stage 1. Its output settles with a time constant of
+about 1 us and is still 1.4 % off at 1 us, and the fine stage passes that on at 0 dB. The same
+class-AB bias (rbp of 500 um on a larger cacp) sits in OTA_c. Shortening it there is the next
+change, but OTA_c's devices are fixed while its layout is drawn, so it was not made. The pm,
+noise and hd3 benches were not run on this change.
