@@ -586,22 +586,25 @@ the output current. While it drains, the output stage needs a differential drive
 first stage (gain about 85 at this corner) can only give from an input error, about 0.4 mV at
 X2. The slow common-mode path (vtr moved 7 mV) and the bias nodes were not the cause.
 
-Each rbp is now 150 um long instead of 500 um, so the class-AB corner moves from about 0.4 to
-1.4 MHz. In the testbench copy the fine stage's gain then holds within 0.5 % from 0.1 us on.
+With each rbp at 150 um instead of 500 um (class-AB corner about 1.4 MHz instead of 0.4 MHz)
+the fine stage's gain holds within 0.5 % from 0.1 us on in the testbench copy. The change was
+not kept, because the settle bench at ss_cold then missed its row (ss_cold column below; that
+corner gave 0.18 to 0.54 us before, and its waveforms were not examined).
 
-======================  ==============  ========  =======
-bench and corner        figure          before    after
-======================  ==============  ========  =======
-settle, ff_hot, 1.08 V  settle_down_us  2.34      1.48
-settle, ff_hot, 1.08 V  settle_us       0.69      0.068
-settle, ff_hot, 1.08 V  cm_down, mV     19.03     19.03
-settle, ff_hot, 1.08 V  pg, mV          0.85      0.85
-bw, ss_hot              bw_min, MHz               11.50
-bw, ss_hot              bw_ratio                  1.286
-======================  ==============  ========  =======
+======================  ==============  ========  ============  ============
+bench                   figure          before,   150 um,       150 um,
+                                        ff_hot    ff_hot        ss_cold
+======================  ==============  ========  ============  ============
+settle, 1.08 V          settle_down_us  2.34      1.48          1.05
+settle, 1.08 V          settle_us       0.69      0.068         0.076
+settle, 1.08 V          cm_down, mV     19.03     19.03         24.96
+settle, 1.08 V          pg, mV          0.85      0.85          1.41
+======================  ==============  ========  ============  ============
 
-The row is still missed. What remains is stage 1. Its output settles with a time constant of
-about 1 us and is still 1.4 % off at 1 us, and the fine stage passes that on at 0 dB. The same
-class-AB bias (rbp of 500 um on a larger cacp) sits in OTA_c. Shortening it there is the next
-change, but OTA_c's devices are fixed while its layout is drawn, so it was not made. The pm,
-noise and hd3 benches were not run on this change.
+The bw bench at ss_hot with the 150 um resistors gave bw_min 11.50 MHz and bw_ratio 1.286.
+At ff_hot the remaining tail is stage 1. Its output settles with a time constant of about 1 us
+and is still 1.4 % off at 1 us, and the fine stage passes that on at 0 dB. The same class-AB
+bias (rbp of 500 um on a larger cacp) sits in OTA_c, but its devices are fixed while its layout
+is drawn, so it was not changed. A likely reading of the ss_cold figure is that the stage 1 tail
+was partly cancelled there by the fine stage's own tail of opposite sign. The pm, noise and hd3
+benches were not run on the change.

@@ -38,13 +38,11 @@ xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=0.5 nf=27 ad=20.15 as=20.
 * 3 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
 xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 1.4 MHz). Below it the nMOS holds its quiescent current.
+* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.4 MHz). Below it the nMOS holds its quiescent current.
 xcacp ap gp8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 xcacn an gn8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-* A code change leaves the old differential drive on cacp, and the output settles only as fast as rbp
-* drains it. At l = 500 that tail lasted about 2 us at ff_hot and 1.08 V, because this stage's first gain is low.
-xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=150
-xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 
 * Miller compensation
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=23 l=23
