@@ -572,6 +572,7 @@ by default. In the next CI run a corner then took 25 to 35 minutes, and the tt c
 the 30-minute time-out of a bench, so the pm bench has a time-out of 60 minutes. That run of
 .ci/run took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at.
 
+<<<<<<< HEAD
 Operating points after the fine stage's output-CM path
 ------------------------------------------------------
 
@@ -585,3 +586,42 @@ pm benches now use the default sequence. The pm bench at tt then took 18 min 33 
 part beside other runs, with every margin as before (62.2 degrees least, o2 common mode), and
 it now runs in two parts a corner.
 
+=======
+
+Fine-stage tail after the +16 to -12 dB code change
+---------------------------------------------------
+
+At ff_hot and 1.08 V the settle bench gave 2.34 us for the +16 to -12 dB change (settle bench,
+ff_hot, 1.08 V). The final output there is only 5.5 mV, so the band is 55 uV. In a testbench
+copy of the settle bench that saves the fine stage's nodes, the output sat 2.5 mV (45 %) short
+of its final value 0.1 us after the change and recovered with a time constant of about 0.7 us.
+The creeping node is the class-AB nMOS gate of OTA_f (gp8 and gn8). The change moves each
+output pMOS gate by 20 to 25 mV, cacp copies that step onto the nMOS gate, and rbp drains it
+with a time constant of about 2 rbp cacp, because the pMOS gate must move against it to keep
+the output current. While it drains, the output stage needs a differential drive that OTA_f's
+first stage (gain about 85 at this corner) can only give from an input error, about 0.4 mV at
+X2. The slow common-mode path (vtr moved 7 mV) and the bias nodes were not the cause.
+
+With each rbp at 150 um instead of 500 um (class-AB corner about 1.4 MHz instead of 0.4 MHz)
+the fine stage's gain holds within 0.5 % from 0.1 us on in the testbench copy. The change was
+not kept, because the settle bench at ss_cold then missed its row (ss_cold column below; that
+corner gave 0.18 to 0.54 us before, and its waveforms were not examined).
+
+======================  ==============  ========  ============  ============
+bench                   figure          before,   150 um,       150 um,
+                                        ff_hot    ff_hot        ss_cold
+======================  ==============  ========  ============  ============
+settle, 1.08 V          settle_down_us  2.34      1.48          1.05
+settle, 1.08 V          settle_us       0.69      0.068         0.076
+settle, 1.08 V          cm_down, mV     19.03     19.03         24.96
+settle, 1.08 V          pg, mV          0.85      0.85          1.41
+======================  ==============  ========  ============  ============
+
+The bw bench at ss_hot with the 150 um resistors gave bw_min 11.50 MHz and bw_ratio 1.286.
+At ff_hot the remaining tail is stage 1. Its output settles with a time constant of about 1 us
+and is still 1.4 % off at 1 us, and the fine stage passes that on at 0 dB. The same class-AB
+bias (rbp of 500 um on a larger cacp) sits in OTA_c, but its devices are fixed while its layout
+is drawn, so it was not changed. A likely reading of the ss_cold figure is that the stage 1 tail
+was partly cancelled there by the fine stage's own tail of opposite sign. The pm, noise and hd3
+benches were not run on the change.
+>>>>>>> settle-down
