@@ -572,7 +572,6 @@ by default. In the next CI run a corner then took 25 to 35 minutes, and the tt c
 the 30-minute time-out of a bench, so the pm bench has a time-out of 60 minutes. That run of
 .ci/run took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at.
 
-<<<<<<< HEAD
 Operating points after the fine stage's output-CM path
 ------------------------------------------------------
 
@@ -585,8 +584,6 @@ optran alone took 17 s and a longer first Newton (itl1 = 400) 16 s. The bw, gain
 pm benches now use the default sequence. The pm bench at tt then took 18 min 33 s in one
 part beside other runs, with every margin as before (62.2 degrees least, o2 common mode), and
 it now runs in two parts a corner.
-
-=======
 
 Fine-stage tail after the +16 to -12 dB code change
 ---------------------------------------------------
@@ -624,4 +621,3 @@ bias (rbp of 500 um on a larger cacp) sits in OTA_c, but its devices are fixed w
 is drawn, so it was not changed. A likely reading of the ss_cold figure is that the stage 1 tail
 was partly cancelled there by the fine stage's own tail of opposite sign. The pm, noise and hd3
 benches were not run on the change.
->>>>>>> settle-down
