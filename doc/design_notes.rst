@@ -621,3 +621,27 @@ bias (rbp of 500 um on a larger cacp) sits in OTA_c, but its devices are fixed w
 is drawn, so it was not changed. A likely reading of the ss_cold figure is that the stage 1 tail
 was partly cancelled there by the fine stage's own tail of opposite sign. The pm, noise and hd3
 benches were not run on the change.
+
+Corner crossings
+----------------
+
+make crossings ran the gain, settle and startup benches once at each crossing corner of
+crossings/atrpga_crossings.toml (schematic with the drawn bank extracted, OTA_c schematic,
+on the revision with xmb6 at W = 8 um, L = 4 um). Results, failures included:
+
+=============  ==================  ==================================  =================
+corner         gain (step error)   settle (up, down)                   startup, idd_off
+=============  ==================  ==================================  =================
+x_ss_cold      0.041 dB            0.081 us, 0.187 us                  4.93 us, 0.045 uA
+x_ff_hot_low   0.543 dB, missed    0.693 us, 2.34 us (down missed)     3.34 us, 9.49 uA
+x_ss_rc_low    0.156 dB            0.088 us, 0.169 us                  no value
+x_ff_rc_high   0.059 dB            1.55 us (missed), 2.58 us (missed)  3.41 us, 10.7 uA
+=============  ==================  ==================================  =================
+
+At x_ff_hot_low (fast devices, 70 C, 1.08 V, low passives) the step error misses; the fast
+corners' class-AB output stages and the low loop gain of OTA_c at ff_hot are the suspects, not
+traced yet. At x_ff_rc_high both code changes settle slowly, the same tail as settle_time_down
+at ff_hot. At x_ss_rc_low the startup post stopped because the bench's operating point drew
+-0.035 mA from the supply, so no start-up figure was made. Each failing case is listed in
+signoff/pending under its crossing key.
+
