@@ -11,9 +11,9 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout demo test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout extracted pictures demo test pytest signoff pending crossings clean
 
-all: tables ctrl layout demo
+all: tables ctrl layout extracted demo
 
 # gm/ID tables from ngspice sweeps
 tables: $(TABLES)
@@ -45,8 +45,22 @@ build/layout/atrpga_bank_c.gds build/layout/atrpga_ota_c.gds &: layout/atrpga_co
 		spice/atrpga_bank_c.spice spice/atrpga_ota_c.spice
 	$(PYTHON) layout/atrpga_core_c.py --out build/layout
 
+# the committed layout pictures of doc/, outside CI
+pictures: build/layout/atrpga_bank_c.gds build/layout/atrpga_ota_c.gds layout/plot_layout.py
+	$(PYTHON) layout/plot_layout.py build/layout/atrpga_bank_c.gds doc/bank_c_layout.png
+	$(PYTHON) layout/plot_layout.py build/layout/atrpga_ota_c.gds doc/ota_c_layout.png
+
+# netlists the benches simulate for the drawn cells: Magic's extraction through signoff, with each
+# transistor's parallel fingers merged into one instance of m fingers (see atrpga/merge_parallel.py)
+DRAWN := atrpga_bank_c atrpga_ota_c
+extracted: $(foreach cell,$(DRAWN),build/extracted/$(cell)_merged.spice)
+
+build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice atrpga/merge_parallel.py
+	$(SIGNOFF) extract signoff/atrpga_core.toml $* -D merged=
+	$(PYTHON) -m atrpga.merge_parallel build/extracted/$*.spice $@
+
 # typical-corner demonstration: gain and bandwidth at every code
-demo: ctrl
+demo: ctrl extracted
 	$(SIGNOFF) sim signoff/atrpga.toml bw --corner tt
 	$(PYTHON) -m atrpga.demo build/signoff/atrpga.sim.bw/spec/bw/tt build/demo/gain_bw_tt.png
 
@@ -56,7 +70,7 @@ pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; OPEN passes, FAIL stops
-signoff: ctrl layout
+signoff: ctrl layout extracted
 	@set -e; for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
 		echo "signoff run $$config"; \
@@ -75,7 +89,7 @@ crossings: $(CROSSING_LOGS)
 	@for log in $(CROSSING_LOGS); do echo "== $$log"; grep -E "^(row|exit)|: [a-z][a-z0-9_]*=" $$log; done \
 		| tee build/crossings/summary.txt
 
-build/crossings/%.log: ctrl
+build/crossings/%.log: ctrl extracted
 	@mkdir -p build/crossings
 	@bench=$$(echo $* | cut -d_ -f1); corner=$$(echo $* | cut -d_ -f2-); \
 		echo "signoff sim $$bench at $$corner"; \

@@ -226,7 +226,8 @@ def read_printed(path):
 
 NOISE_GROUPS = [
     ("source", r"^rsrc"),
-    ("x1_sinks", r"xdut\.xotac\.x[mr]15"),
+    # drawn OTA_c: the merged extraction names each device with its nets (atrpga/merge_parallel.py)
+    ("x1_sinks", r"xdut\.xotac\.(x[mr]15|x\d+\w*_s15[pn](_|\.|$))"),
     ("ota_c", r"xdut\.xotac\."),
     ("ra", r"xdut\.xrnetc\.xra"),
     ("rfb1", r"xdut\.xrnetc\.xrfb"),

@@ -34,12 +34,18 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
-* Source stepping alone now fails here and falls back to a transient; dynamic gmin stepping
-* after Newton finds the same operating point (to 1 uV) in 40 % of the time. KLU suits this size.
+* KLU suits this size.
 .option klu
 
 .control
 set num_threads=1
+* operating point: at 1.08 V (the ss corners) Newton and gmin stepping fail at some codes and
+* then cost several times more, so 20 us of transient from the bias state finds it there; at
+* 1.2 and 1.32 V dynamic gmin stepping finds it (doc/design_notes.rst)
+let vdd_op = @vdd[dc]
+if vdd_op < 1.15
+  optran 0 0 0 200n 20u 0
+end
 let vddval = @vdd[dc]
 
 * keep only the probed vectors, and drop each plot once written, to bound memory

@@ -645,3 +645,67 @@ at ff_hot. At x_ss_rc_low the startup post stopped because the bench's operating
 -0.035 mA from the supply, so no start-up figure was made. Each failing case is listed in
 signoff/pending under its crossing key.
 
+
+Extracted fingers and operating points at ss
+--------------------------------------------
+
+The .ci/run of the revision before this one did not finish within CI's two hours: the
+sign-off of signoff/atrpga.toml was still running. Two causes were found on op-only decks of
+the pm bench's wiring at code 14 (one ngspice each, beside other runs).
+
+Magic's extraction writes every finger of a drawn transistor as its own instance: 840 in
+atrpga_bank_c and 1273 in atrpga_ota_c, against 189 and 70 instance lines in their
+schematics. The kit's fet models have rbodymod = 1 (internal body nodes for each device), so
+the deck with the bank extracted had 13,930 equations. atrpga/merge_parallel.py now writes
+each group of fingers that share all four nets, model and geometry as one instance with m (the
+count) and the kit's mult (the same count, which scales the mismatch sigma as the average of
+that many fingers does); make extracted runs it on Magic's netlist from signoff extract, and
+both configurations simulate the merged netlist, which lvs matches to the schematic. The deck
+fell to 5,680 equations; at tt its operating point took 714 instead of 751 iterations and
+2.4 s instead of 5.0 s of analysis, with every printed node equal to seven digits.
+
+At ss, Newton and ngspice's dynamic gmin stepping fail at about half the codes, and true gmin
+and source stepping then take thousands of iterations: at ss_cold, code 14, the op-only deck
+took 7,117 iterations (100 s); the gain bench at ss_cold on the merged netlist went that way at
+8 of its 16 operating points and took 4 min 19 s. An operating point from 20 us of transient
+from the bias state (optran 0 0 0 200n 20u 0) took 820 to 940 iterations at tt, ss_cold and
+ss_hot and never failed; the gain bench at ss_cold then took 1 min 56 s, and its gains moved
+by at most 0.0025 dB (code 6) against the stepped operating point. The transient leaves slow
+tails: the output common mode at ss_cold ended 7 uV from the stepped point with 200 ns steps
+and 48 uV with 500 ns. At ff_hot (1.32 V) the same transient failed ('timestep too small') at
+4 of the pm bench's operating points in a part, though the same point alone converged, and
+dynamic gmin stepping finds every point at 1.2 and 1.32 V (604 iterations at ff_hot, code 3).
+So the gain, bw, pm, noise and hd3 benches take the transient operating point only at 1.08 V,
+the supply of the ss corners, and keep Newton with dynamic gmin stepping above it. The lvyield
+bench judges DC figures (offset, output common mode) and keeps the stepped point. In the block
+benches of signoff/atrpga_core.toml the transient point was wrong: the bank's group error
+moved from 1.24 % to 2.40 % (cause not traced) and OTA_c's loop gain fell to 1.4 at ss_cold
+(its 1 GH and 1 F loop break cannot settle in 20 us); those benches keep their former options. The cause of
+the failing gmin steps at ss is not traced.
+
+OTA_c extracted in the X rows: phase margin and bandwidth ratio
+---------------------------------------------------------------
+
+signoff/atrpga.toml now simulates atrpga_ota_c from its layout as well as atrpga_bank_c (the
+merged Magic netlists above). The first full sign-off run of that configuration (this
+revision before the change below) gave bw_min 12.05 MHz at ss_hot (met), bw_ratio 1.393 at
+ff_hot (missed, limit 1.35; the schematic gave 1.30 at worst) and phase_margin 48.96 degrees at
+ff_cold (missed, limit 55): the coarse signal loop at codes 12 to 14, crossing at 28 MHz. The
+extracted wiring puts about 0.66 pF on each first-stage output (ap, an: the Miller node, which
+runs from the cascodes to the output pMOS gates and the capacitor row), 0.36 pF on each
+folding node and 0.2 pF on each input node.
+
+Phase margin, attempt 1 of 3 (met). On the pm bench's deck at ff_cold, code 14, coarse signal
+loop only (extracted, one ngspice each): 49.0 degrees as drawn; Miller capacitors of 32 um
+instead of 28 um 56.0; the nulling resistor Rz of 2 um instead of 3 um 45.8, 4.5 um 53.6,
+6 um 57.9, 8 um 62.5 (crossing 31.6 MHz); 6 um with 30 um capacitors 62.1. Rz is now 8 um
+long (about 4 kOhm) in the schematic and the layout script. signoff sim pm at every corner
+then gave at least 59.4 degrees (ff_cold, fine output common mode; coarse signal 59.8 there),
+62.2 at tt, 60.5 at ss_cold and 63.9 at ss_hot, and the whole run below 58.6 at ff_hot.
+
+Bandwidth ratio, attempt 1 of 3 (missed). The same change lowered every code's bandwidth by
+about 12 % (less peaking): bw at ss_hot 10.51 MHz lowest (code 14), and at ff_hot 17.33 MHz at
+code 2 against 24.50 at code 9, a ratio of 1.414 (signoff sim bw at ff_hot and ss_hot). The
+bandwidth falls at coarse code 0 (codes 0 to 2) against the middle codes; with OTA_c as a
+schematic the ratio was 1.30 at worst, so the drawn OTA_c's wiring is the likely cause, not
+traced yet to a node.

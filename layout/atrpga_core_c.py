@@ -324,7 +324,7 @@ OTA_RESISTORS = {
     "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
     "rcn": ("res_high_po_0p69", 1, 11, [("xrcn", 4)]),
     "rct": ("res_high_po_0p69", 1, 15, [("xrct", 1)]),
-    "rz": ("res_high_po_0p69", 1, 3, [("xrzp", 1), ("xrzn", 1)]),
+    "rz": ("res_high_po_0p69", 1, 8, [("xrzp", 1), ("xrzn", 1)]),
 }
 
 OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}

@@ -53,9 +53,11 @@ xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
 * (about 3k) takes beta down to about 0.11
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=28 l=28
 xccn zn an sky130_fd_pr__cap_mim_m3_1 w=28 l=28
-* 1.5k, about four times 1/(gm7 + gm8) at tt: its left-half-plane zero buys 6 degrees at codes 12 to 14 at ff_cold
-xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=3
-xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=3
+* 4k: with the drawn wiring on ap and an (about 0.66 pF each, extracted) the coarse signal loop kept
+* 49 degrees at ff_cold, codes 12 to 14, with 1.5k; 4k puts the left-half-plane zero near the
+* crossing and gives 62.5 degrees there (pm bench, ff_cold, code 14, extracted)
+xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=8
+xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=8
 
 * Output common-mode feedback
 xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150

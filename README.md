@@ -89,8 +89,9 @@ command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is 
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the control logic's transistor-level netlist and the bank's layout, and runs the typical-corner gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
-| `make layout` | draws the coarse current bank into `build/layout/atrpga_bank_c.gds` |
+| `make` | builds the gm/ID tables, the control logic's transistor-level netlist, the layouts of the coarse bank and OTA_c and their extracted netlists, and runs the typical-corner gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
+| `make layout` | draws the coarse current bank and OTA_c into `build/layout/atrpga_bank_c.gds` and `build/layout/atrpga_ota_c.gds` |
+| `make extracted` | extracts both drawn cells with `signoff extract` (Magic) and merges each transistor's parallel fingers into one instance (`atrpga/merge_parallel.py`), giving the netlists that every bench simulates (`build/extracted/*_merged.spice`) |
 | `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
 | `make crossings` | outside CI: the gain, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
 
@@ -115,10 +116,10 @@ fine code f = g mod 3.
 |---|---|
 | `spice/` | one hand-written subcircuit a block, and the top `atrpga.spice`; `atrpga_ctrl.spice` is generated from `rtl/` |
 | `rtl/` | the control logic in SystemVerilog, written in the kit's cells so that every select line passes the same gates, and its yosys script |
-| `layout/` | the gdstk script that draws the coarse current bank from the kit's device cells |
+| `layout/` | the gdstk script that draws the coarse current bank and OTA_c from the kit's device cells |
 | `crossings/` | the corner crossings, outside CI |
 | `benches/` | one ngspice deck a specification row |
-| `atrpga/` | gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister |
-| `signoff/` | the IP's sign-off configuration, the drawn bank's own configuration, the locked limits and the pending list |
+| `atrpga/` | gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister, the merging of extracted fingers |
+| `signoff/` | the IP's sign-off configuration, the drawn coarse core's own configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases, and the planted faults |
 | `doc/` | design review, design notes and the plots |
