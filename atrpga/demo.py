@@ -43,10 +43,10 @@ def main(argv=None):
     summary_axis.set_xlabel("gain code")
     summary_axis.grid(True, linewidth=0.3)
     summary_axis.legend(fontsize=8)
-    figure.suptitle("atrpga, schematic with the drawn bank extracted, tt 1.2 V 27 C (bw bench)", fontsize=10)
+    figure.suptitle("atrpga, schematic with the drawn bank and OTA_c extracted, tt 1.2 V 27 C (bw bench)", fontsize=10)
     figure.tight_layout()
     out.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(out, dpi=90)
+    figure.savefig(out, dpi=90, metadata={"Description": "written by atrpga/demo.py from the bw bench"})
     print(f"wrote {out}")
     return 0
 

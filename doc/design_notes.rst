@@ -683,6 +683,10 @@ moved from 1.24 % to 2.40 % (cause not traced) and OTA_c's loop gain fell to 1.4
 (its 1 GH and 1 F loop break cannot settle in 20 us); those benches keep their former options. The cause of
 the failing gmin steps at ss is not traced.
 
+With both changes and OTA_c extracted as well, .ci/run on a clean clone of commit 33f63e9 took
+29 min 20 s on 8 cores, the sign-off of signoff/atrpga.toml included (every bench at every
+corner, the pm bench in two parts a corner).
+
 OTA_c extracted in the X rows: phase margin and bandwidth ratio
 ---------------------------------------------------------------
 
@@ -704,8 +708,12 @@ then gave at least 59.4 degrees (ff_cold, fine output common mode; coarse signal
 62.2 at tt, 60.5 at ss_cold and 63.9 at ss_hot, and the whole run below 58.6 at ff_hot.
 
 Bandwidth ratio, attempt 1 of 3 (missed). The same change lowered every code's bandwidth by
-about 12 % (less peaking): bw at ss_hot 10.51 MHz lowest (code 14), and at ff_hot 17.33 MHz at
-code 2 against 24.50 at code 9, a ratio of 1.414 (signoff sim bw at ff_hot and ss_hot). The
-bandwidth falls at coarse code 0 (codes 0 to 2) against the middle codes; with OTA_c as a
-schematic the ratio was 1.30 at worst, so the drawn OTA_c's wiring is the likely cause, not
-traced yet to a node.
+about 12 % (less peaking). In the whole signoff run of this revision (OTA_c and the bank
+extracted, 29 min 43 s): bw_min 10.51 MHz at ss_hot (code 14), and at ff_hot 17.29 MHz at
+code 2 against 23.74 at code 9, a ratio of 1.373; phase_margin at least 58.6 degrees (ff_hot).
+An earlier signoff sim bw at ff_hot with the transient operating point gave 24.50 MHz at code
+9 and a ratio of 1.414, which is why the transient point is kept to 1.08 V. At ss_hot the bw
+bench with the stepped operating point gave bw_min 10.47 MHz and a ratio of 1.294, against
+10.51 and 1.292 with the transient point (signoff sim bw, one run each). The bandwidth falls
+at coarse code 0 (codes 0 to 2) against the middle codes; with OTA_c as a schematic the ratio
+was 1.30 at worst, so the drawn OTA_c's wiring is the likely cause, not traced yet to a node.

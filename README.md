@@ -22,33 +22,33 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below comes from the one `signoff run signoff/atrpga.toml` that `.ci/run` made on
-a clean clone with the circuits and benches of this revision; the commits after it change only
-documents, the pending list and the pm bench's time-out. The circuits are simulated as schematics (kit transistors,
-resistors and capacitors, junction areas and estimated wire loads), with the control logic
-as the kit's cells at transistor level and the drawn coarse current bank (atrpga_bank_c)
-extracted from its layout (capacitance only). OTA_c is not drawn yet, so the X rows
-(bw_min, bw_ratio and phase_margin) are judged with the bank extracted and OTA_c still a
-schematic. The tt column is the typical corner (1.2 V, 27 C); the worst column is taken over
-tt, ss_cold, ss_hot, ff_cold and ff_hot (settle rows at 1.08 V). The limits are the
-specification's; noise_stage2, settle_time_down, settle_cm_down, settle_pg, steer_lead and
-idd_off are the project's own rows. A pending row is not met at every corner yet, and
-`signoff/pending` gives its figure and cause.
+Every figure below comes from the `signoff run signoff/atrpga.toml` that `.ci/run` made on a
+clean clone of this revision's circuits and benches (commit 33f63e9); the commits after it change
+only documents, the pending list's texts, a comment in signoff/atrpga.toml and the title of the
+demonstration plot. The circuits are simulated as schematics (kit
+transistors, resistors and capacitors, junction areas and estimated wire loads), with the
+control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
+current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
+(capacitance only, Magic's netlist with parallel fingers merged). The tt column is the typical
+corner (1.2 V, 27 C); the worst column is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot
+(settle rows at 1.08 V). The limits are the specification's; noise_stage2, settle_time_down,
+settle_cm_down, settle_pg, steer_lead and idd_off are the project's own rows. A pending row is
+not met at every corner yet, and `signoff/pending` gives its figure and cause.
 
 | row | limit | tt | worst over the corners | bench | status |
 |---|---|---|---|---|---|
-| function_typical | at most 0.5 dB | 0.232 | 0.232 at tt | function | met |
-| function | at most 2 dB | 0.232 | 1.68 at ss_hot | function | met |
-| step_error | at most 0.25 dB | 0.0258 | 0.0644 at ff_hot | gain | met |
-| settle_time | at most 1 us | 0.0693 | 0.976 at ff_hot (1.08 V) | settle | met |
+| function_typical | at most 0.5 dB | 0.229 | 0.229 at tt | function | met |
+| function | at most 2 dB | 0.229 | 1.67 at ss_hot | function | met |
+| step_error | at most 0.25 dB | 0.0343 | 0.0635 at ff_hot | gain | met |
+| settle_time | at most 1 us | 0.0669 | 0.881 at ff_hot (1.08 V) | settle | met |
 | settle_cm | at most 50 mV | 14.8 | 16.6 at ff_cold (1.08 V) | settle | met |
 | lv_yield | at least 0.95 | (ss_cold only) | 1 at ss_cold, mean of 40 samples | lvyield | met |
-| noise | at most 35 nV/rtHz | 34 | 38.7 at ff_hot | noise | pending |
-| supply_current | at most 3.2 mA | 3.23 | 3.23 at tt | idd | pending |
-| bw_min | at least 10 MHz | 21.5 | 11.3 at ss_hot | bw | met |
-| bw_ratio | at most 1.35 | 1.21 | 1.3 at ss_hot | bw | met |
-| phase_margin | at least 55 deg | 62.2 (signal and CMFB loops only) | 56.6 at ff_cold (ss_cold 60.5, ff_hot 58.7, ss_hot 63.9) | pm | not judged in that run: at tt the bench passed the 30-minute time-out, now 60 minutes, after every code's loops but before the VDD/2 buffer's; the tt figure is read from those loops' files with the bench's own measurement |
-| startup | at most 10 us | 3.81 | 4.97 at ss_hot; ss_cold fails its o1 common-mode band (0.604 V) | startup | pending |
+| noise | at most 35 nV/rtHz | 33.9 | 38.7 at ff_hot | noise | pending |
+| supply_current | at most 3.2 mA | 3.18 | 3.18 at tt | idd | met |
+| bw_min | at least 10 MHz | 19.2 | 10.5 at ss_hot | bw | met |
+| bw_ratio | at most 1.35 | 1.28 | 1.37 at ff_hot | bw | pending |
+| phase_margin | at least 55 deg | 62.2 | 58.6 at ff_hot | pm | met |
+| startup | at most 10 us | 3.42 | 5.74 at ss_cold | startup | met |
 | model_bw | at most 10 % | - | not measured | model | pending |
 | logic_bench | at most 0 | - | not measured | logic | pending |
 | logic_reset | at most 0 | - | not measured | logic | pending |
@@ -56,29 +56,35 @@ idd_off are the project's own rows. A pending row is not met at every corner yet
 | flow_slack_slow | at least 0 ns | - | not measured | flow | pending |
 | flow_slack_fast | at least 0 ns | - | not measured | flow | pending |
 | noise_stage2 | at most 8 nV/rtHz | 12.6 | 15.6 at ff_hot | noise | pending |
-| settle_time_down | at most 1 us | 0.219 | 2.31 at ff_hot (1.08 V) | settle | pending |
-| settle_cm_down | at most 50 mV | 17.6 | 23.2 at ss_cold (1.08 V) | settle | met |
-| settle_pg | at most 6.5 mV | 1.33 | 1.51 at ss_cold (1.08 V) | settle | met |
-| steer_lead | at least 0 ns | 3.67 | 1.71 at ff_hot (1.08 V) | settle | met |
-| idd_off | at most 5 uA | 0.12 | 10.9 at ff_hot; none at ss_cold (startup bench failed there) | startup | pending |
-| hd3 | at most -50 dBc | (slow corners only) | -95.6 at ss_hot | hd3 | stretch, met |
-| settle_time_fast | at most 0.2 us | 0.0693 | 0.976 at ff_hot (1.08 V) | settle | stretch, missed |
+| settle_time_down | at most 1 us | 0.429 | 2.36 at ff_hot (1.08 V) | settle | pending |
+| settle_cm_down | at most 50 mV | 17.9 | 24.6 at ss_cold (1.08 V) | settle | met |
+| settle_pg | at most 6.5 mV | 1.45 | 1.74 at ss_cold (1.08 V) | settle | met |
+| steer_lead | at least 0 ns | 3.65 | 1.71 at ff_hot (1.08 V) | settle | met |
+| idd_off | at most 5 uA | 0.118 | 11.1 at ff_hot | startup | pending |
+| hd3 | at most -50 dBc | (slow corners only) | -93.8 at ss_hot | hd3 | stretch, met |
+| settle_time_fast | at most 0.2 us | 0.0669 | 0.881 at ff_hot (1.08 V) | settle | stretch, missed |
 
-![Gain and -3 dB bandwidth of every code, tt, bank extracted](doc/gain_bw_tt.png)
+![Gain and -3 dB bandwidth of every code, tt, bank and OTA_c extracted](doc/gain_bw_tt.png)
 
 The plot is made by `make` (bw bench at tt, `atrpga/demo.py`).
 
-The drawn coarse current bank, checked alone by `signoff run signoff/atrpga_core.toml` (kind
-analog): zero DRC errors in the KLayout and Magic decks, an LVS match in netgen, and the
-planted layout fault caught by LVS. Its own row, the worst group-current error against the
-units' ratio, is 1.13 % at ss_cold (0.28 to 0.60 % at the other corners, extracted) against the project's limit of 1.0 % and is pending.
+The drawn coarse core, checked alone by `signoff run signoff/atrpga_core.toml` (kind analog) in
+the same CI run: zero DRC errors in the KLayout and Magic decks for both cells, an LVS match in
+netgen for both, and the planted layout fault caught by LVS. OTA_c's loop gain at its real load
+(the project's row, at least 60) is met at every corner; the bank's worst group-current error
+(the project's row, at most 1.0 %) is 1.24 % at ss_cold (0.40 to 0.63 % elsewhere) and pending.
 
-![The drawn coarse current bank, 177.9 x 129.5 um](doc/bank_c_layout.png)
+![The drawn coarse current bank](doc/bank_c_layout.png)
 
-That `.ci/run` took 62 min 41 s on 8 cores, against the 30 minutes that CI aims at. The pm
-bench dominates: it runs in one process a corner (three parts a corner ran the machine out of
-memory once the bank was extracted), 124 AC runs that take 25 to 35 minutes a corner when
-every bench runs at once, and the 40 lvyield samples and five settle runs come next.
+![The drawn coarse op-amp, OTA_c](doc/ota_c_layout.png)
+
+The pictures are written by `make pictures` (`layout/plot_layout.py`).
+
+That `.ci/run` took 29 min 20 s on 8 cores, within the 30 minutes that CI aims at. The two
+drawn cells are simulated from Magic's extraction with each transistor's parallel fingers merged
+(2,113 fingers as 151 devices), and the AC, noise and hd3 benches find their operating points at
+1.08 V by a short transient, where Newton and gmin stepping failed at some codes
+(doc/design_notes.rst).
 
 ## Use
 
