@@ -685,7 +685,8 @@ the failing gmin steps at ss is not traced.
 
 With both changes and OTA_c extracted as well, .ci/run on a clean clone of commit 33f63e9 took
 29 min 20 s on 8 cores, the sign-off of signoff/atrpga.toml included (every bench at every
-corner, the pm bench in two parts a corner).
+corner, the pm bench in two parts a corner). A second clean-clone run, of d67e291, whose build
+runs make -j, took 31 min 27 s: its spec check took 1535 s against 1330 s, the same benches.
 
 OTA_c extracted in the X rows: phase margin and bandwidth ratio
 ---------------------------------------------------------------

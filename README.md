@@ -80,7 +80,9 @@ netgen for both, and the planted layout fault caught by LVS. OTA_c's loop gain a
 
 The pictures are written by `make pictures` (`layout/plot_layout.py`).
 
-That `.ci/run` took 29 min 20 s on 8 cores, within the 30 minutes that CI aims at. The two
+That `.ci/run` took 29 min 20 s on 8 cores; a second clean-clone run of a later commit (its build
+with make -j) took 31 min 27 s, so the 30 minutes that CI aims at are met only at times
+(pending ci_time). The two
 drawn cells are simulated from Magic's extraction with each transistor's parallel fingers merged
 (2,113 fingers as 151 devices), and the AC, noise and hd3 benches find their operating points at
 1.08 V by a short transient, where Newton and gmin stepping failed at some codes
