@@ -24,8 +24,9 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 Every figure below comes from the `signoff run signoff/atrpga.toml` that `.ci/run` made on a
 clean clone of this revision's circuits and benches (commit 33f63e9); the commits after it change
-only documents, the pending list's texts, a comment in signoff/atrpga.toml and the title of the
-demonstration plot. The circuits are simulated as schematics (kit
+only documents, the pending list's texts, a comment in signoff/atrpga.toml, the title of the
+demonstration plot and .ci/run's build (make -j), whose clean-clone run of d67e291 gave the same
+verdicts. The circuits are simulated as schematics (kit
 transistors, resistors and capacitors, junction areas and estimated wire loads), with the
 control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
 current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
