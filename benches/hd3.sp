@@ -19,13 +19,7 @@ venable enable 0 dc {vdd}
 
 .control
 set num_threads=1
-* operating point: at 1.08 V (the ss corners) Newton and gmin stepping fail at some codes and
-* then cost several times more, so 20 us of transient from the bias state finds it there; at
-* 1.2 and 1.32 V dynamic gmin stepping finds it (doc/design_notes.rst)
-let vdd_op = @vdd[dc]
-if vdd_op < 1.15
-  optran 0 0 0 200n 20u 0
-end
+.include benches/op_low_vdd.spi
 
 * set the tone for 0.2 V peak differential at the output
 ac lin 1 1meg 1meg

@@ -39,13 +39,7 @@ ivr 0 xdut_vsense dc 0 ac 0
 
 .control
 set num_threads=1
-* operating point: at 1.08 V (the ss corners) Newton and gmin stepping fail at some codes and
-* then cost several times more, so 20 us of transient from the bias state finds it there; at
-* 1.2 and 1.32 V dynamic gmin stepping finds it (doc/design_notes.rst)
-let vdd_op = @vdd[dc]
-if vdd_op < 1.15
-  optran 0 0 0 200n 20u 0
-end
+.include benches/op_low_vdd.spi
 let vddval = @vdd[dc]
 
 * keep only the probed vectors, and drop each plot once written, to bound memory
