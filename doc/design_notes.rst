@@ -666,7 +666,8 @@ fell to 5,680 equations; at tt its operating point took 714 instead of 751 itera
 
 At ss, Newton and ngspice's dynamic gmin stepping fail at about half the codes, and true gmin
 and source stepping then take thousands of iterations: at ss_cold, code 14, the op-only deck
-took 7,117 iterations (100 s); the gain bench at ss_cold on the merged netlist went that way at
+took 7,117 iterations (100 s); the gain bench at ss_cold on the merged netlists (bank and OTA_c
+extracted, the rest schematic) went that way at
 8 of its 16 operating points and took 4 min 19 s. An operating point from 20 us of transient
 from the bias state (optran 0 0 0 200n 20u 0) took 820 to 940 iterations at tt, ss_cold and
 ss_hot and never failed; the gain bench at ss_cold then took 1 min 56 s, and its gains moved
@@ -683,10 +684,16 @@ moved from 1.24 % to 2.40 % (cause not traced) and OTA_c's loop gain fell to 1.4
 (its 1 GH and 1 F loop break cannot settle in 20 us); those benches keep their former options. The cause of
 the failing gmin steps at ss is not traced.
 
+The first sign-off run with these options gave no noise figure at any corner: ngspice's noise
+analysis refuses KLU ('Noise simulation is not (yet) supported with option KLU'), which had been
+added to the noise bench with the transient operating point. The noise bench runs without KLU
+again; hd3 keeps it.
+
 With both changes and OTA_c extracted as well, .ci/run on a clean clone of commit 33f63e9 took
 29 min 20 s on 8 cores, the sign-off of signoff/atrpga.toml included (every bench at every
 corner, the pm bench in two parts a corner). A second clean-clone run, of d67e291, whose build
-runs make -j, took 31 min 27 s: its spec check took 1535 s against 1330 s, the same benches.
+runs make -j, took 31 min 27 s: its spec check took 1535 s against 1330 s, the same benches;
+one of eb233ca took 26 min 14 s (spec check 1244 s), with the same figures.
 
 OTA_c extracted in the X rows: phase margin and bandwidth ratio
 ---------------------------------------------------------------

@@ -25,8 +25,8 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 Every figure below comes from the `signoff run signoff/atrpga.toml` that `.ci/run` made on a
 clean clone of this revision's circuits and benches (commit 33f63e9); the commits after it change
 only documents, the pending list's texts, a comment in signoff/atrpga.toml, the title of the
-demonstration plot and .ci/run's build (make -j), whose clean-clone run of d67e291 gave the same
-verdicts. The circuits are simulated as schematics (kit
+demonstration plot, .ci/run's build (make -j) and one shared include for the benches'
+operating-point lines; the clean-clone runs of d67e291 and eb233ca gave the same figures. The circuits are simulated as schematics (kit
 transistors, resistors and capacitors, junction areas and estimated wire loads), with the
 control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
 current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
@@ -81,9 +81,9 @@ netgen for both, and the planted layout fault caught by LVS. OTA_c's loop gain a
 
 The pictures are written by `make pictures` (`layout/plot_layout.py`).
 
-That `.ci/run` took 29 min 20 s on 8 cores; a second clean-clone run of a later commit (its build
-with make -j) took 31 min 27 s, so the 30 minutes that CI aims at are met only at times
-(pending ci_time). The two
+That `.ci/run` took 29 min 20 s on 8 cores; clean-clone runs of the later commits d67e291 and
+eb233ca (their build with make -j) took 31 min 27 s and 26 min 14 s, so the 30 minutes that CI
+aims at are met only at times (pending ci_time). The two
 drawn cells are simulated from Magic's extraction with each transistor's parallel fingers merged
 (2,113 fingers as 151 devices), and the AC, noise and hd3 benches find their operating points at
 1.08 V by a short transient, where Newton and gmin stepping failed at some codes
