@@ -30,23 +30,28 @@ xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.5 nf=4 ad=2.465 as=3.697
 * pMOS loads
 * 4 Iu each from their own diode (xmb5) at an eighth of the pg density, so VDSAT is 0.08 to 0.11 V.
 * A pg copy needs 0.25 V of VDSAT at ff_hot, where the output pMOS leaves only 0.26 V for it.
-* L=4 for output resistance (about 300k at tt); no cascode fits there.
-xm5p ap vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=4 nf=128 ad=185.6 as=188.5 pd=1317 ps=1338
-xm5n an vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1280 l=4 nf=128 ad=185.6 as=188.5 pd=1317 ps=1338
+* L=3 (about 220k at tt); no cascode fits there. At L=4 their drain wiring and diffusion put about
+* 0.2 pF more on ap and an, which slowed codes 0 to 2 against the middle codes at ff_hot.
+xm5p ap vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=3 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008.4
+xm5n an vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=960 l=3 nf=96 ad=139.2 as=142.1 pd=987.8 ps=1008.4
 
 * Class-AB output stage
 * 9 Iu quiescent, gm/ID 14 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.35 uA/um
 * Narrower than gm/ID 15 to raise VSG, which is the pMOS load's headroom at ff_hot
 xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
 xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=280 l=0.5 nf=56 ad=40.6 as=42.05 pd=296.2 ps=306.8
-* 9 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
-xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=32 l=0.5 nf=8 ad=4.64 as=5.8 pd=34.32 ps=42.9
-* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.2 MHz). Below it the nMOS holds its quiescent current.
+* 9 Iu quiescent from vbo at 1.55 uA/um, gm/ID about 18 at L=0.5 (nfet_01v8_lvt tt). Twice the width of
+* gm/ID 15.5, because at codes 0 to 2 the stage drives about 0.6 kOhm and its gain sets the bandwidth there.
+xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=64 l=0.5 nf=16 ad=9.28 as=10.44 pd=68.64 ps=77.22
+* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.7 MHz).
+* Below it the nMOS holds its quiescent current. After a code change the nMOS gate returns to vbo with
+* this corner's time constant, so rbp is short: at 500 um the change settled in 2.4 us at ff_hot, 1.08 V,
+* and at 50 um bw_min at ss_hot fell by 8 %.
 xcacp ap gp8 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
 xcacn an gn8 sky130_fd_pr__cap_mim_m3_1 w=27 l=27
-xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
-xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=150
+xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=150
 
 * Miller compensation
 * 1.6 pF: sized for 10 MHz at codes 12 to 14 at ss_hot, where the X1 sinks' output resistance
@@ -112,11 +117,11 @@ xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1
 * Sized so the folding nodes sit at 0.31 V (0.26 at ss_cold, 0.35 at ff_hot)
 xrcn rcn vss vss sky130_fd_pr__res_high_po w=1 l=44
 * Diode of the pMOS loads, 1 Iu at a quarter of their width
-xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=320 l=4 nf=32 ad=46.4 as=49.3 pd=329.3 ps=349.9
+xmb5 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=3 nf=24 ad=34.8 as=37.7 pd=247.0 ps=267.5
 xmb6 vbp vbn sb6 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrb6 sb6 vss vss sky130_fd_pr__res_high_po w=1 l=18
 xmb7 vbo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmb8 vbo vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * Enable
 xme_vbn vbn enb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -31,18 +31,17 @@ xm4n an vcn fn vss sky130_fd_pr__nfet_01v8_lvt w=8.5 l=0.5 nf=2 ad=1.232 as=2.46
 xm5p ap vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 xm5n an vbl vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=2 nf=32 ad=23.2 as=24.65 pd=169.28 ps=179.86
 
-* Class-AB output stage
+* Output stage
 * 3 Iu quiescent, gm/ID 15 at L=0.5 (pfet_01v8_lvt tt, VDS 0.6): 0.25 uA/um
 xm7p yp ap vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=0.5 nf=27 ad=20.15 as=20.15 pd=147.1 ps=147.1
 xm7n yn an vdd vdd sky130_fd_pr__pfet_01v8_lvt w=134 l=0.5 nf=27 ad=20.15 as=20.15 pd=147.1 ps=147.1
-* 3 Iu quiescent from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
-xm8p yp gp8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-xm8n yn gn8 vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
-* Couple the nMOS gate to the pMOS gate so both halves push above the rbp/cacp corner (about 0.4 MHz). Below it the nMOS holds its quiescent current.
-xcacp ap gp8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xcacn an gn8 sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-xrbp vbo gp8 vss sky130_fd_pr__res_high_po w=0.35 l=500
-xrbn vbo gn8 vss sky130_fd_pr__res_high_po w=0.35 l=500
+* 3 Iu from vbo, gm/ID 15.5 at L=0.5 (nfet_01v8_lvt tt): 3.1 uA/um
+* A plain current sink (class A). With its gate coupled to the pMOS gate through a capacitor and
+* biased through a resistor, each code change left a tail with that RC's time constant, 2.3 us to
+* settle at ff_hot. The largest signal current, 0.1 Vp a side (0.4 Vppd) into the 6k feedback at
+* 0 dB, is 17 uA.
+xm8p yp vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
+xm8n yn vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 pd=17.16 ps=17.16
 
 * Miller compensation
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=23 l=23
