@@ -24,7 +24,7 @@ xvref vdd 0 vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage, bank ports through ammeters
 xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
-xbankc vdd pg bank_m1d bank_o1p bank_o1n bank_dc1 bank_dc2 bank_dc3 bank_dc4
+xbankc vdd 0 pg bank_m1d bank_o1p bank_o1n bank_dc1 bank_dc2 bank_dc3 bank_dc4
 + tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 vmeter_m1d bank_m1d m1d 0
 vmeter_o1p bank_o1p o1p 0

@@ -26,7 +26,7 @@ xvref vdd 0 vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage with the differential loop opened at the op-amp's gates
 xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
-xbankc vdd pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
+xbankc vdd 0 pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 xotac vdd 0 gatep gaten x1p x1n o1p o1n o1p o1n vcmi vcmo pg ena enb atrpga_ota_c
 lbreakp x1p gatep 1G
 lbreakn x1n gaten 1G

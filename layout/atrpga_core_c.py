@@ -21,17 +21,24 @@ UNIT_GATE_Y, UNIT_RING_Y = 2.64, 3.155
 SWITCH_STRIP_PITCH, SWITCH_STRIP_Y = 0.64, (-4.18, 3.82)
 SWITCH_GATE_Y, SWITCH_RING_Y = 4.14, 4.655
 SWITCH_RING_BAR_Y = -4.54
+SWITCH_FINGER = 8
 
 # Row tracks over the units: eleven via positions on the strips, one gate track above
 ROW_TRACKS = [-2.52 + 0.46 * k for k in range(11)]
 TRACK_WIDTH = 0.32
 
-BUS_NETS = ["pg", "m1d", "o1p", "o1n"] + [f"steer{g}{s}" for g in (1, 2, 3, 4) for s in "pn"]
-TRUNK_NETS = (["o1p", "o1n"] + [f"steer{g}{s}" for g in (1, 2, 3, 4) for s in "pn"]
+BUS_NETS = ["pg", "m1_drain", "fixedp", "fixedn"] + [f"steer{g}{s}" for g in (1, 2, 3, 4) for s in "pn"]
+TRUNK_NETS = (["o1p", "o1n", "m1d", "fixedp", "fixedn", "m1_drain"]
+              + [f"steer{g}{s}" for g in (1, 2, 3, 4) for s in "pn"]
               + [f"dc{g}" for g in (1, 2, 3, 4)] + [f"tc{g}" for g in range(4)]
-              + [f"tcb{g}" for g in range(4)])
+              + [f"tcb{g}" for g in range(4)] + ["vss"])
 SWITCH_FINGERS = {1: 3, 2: 6, 3: 12, 4: 24}
 HOLD_SIDE = {1: 6.1, 2: 8.7, 3: 12.2, 4: 17.3}
+
+# Always-on switches in the middle of the switch row: cell, drain, source, and the side of their source riser
+ALWAYS_ON_FINGER = 6
+ALWAYS_ON_FINGERS = {"fixed": 14, "m1": 1}
+ALWAYS_ON = [("fixed", "o1p", "fixedp", -1), ("m1", "m1d", "m1_drain", 1), ("fixed", "o1n", "fixedn", 1)]
 
 DEVICE_TCL = """load {name}
 box 0 0 0 0
@@ -102,14 +109,17 @@ def make_devices(build):
                                      f"w 8 l 0.35 nf {fingers} guard 1 botc 0 viagb 100")
         side = HOLD_SIDE[group]
         devices[f"hold{group}"] = ("sky130_fd_pr__cap_mim_m3_1", f"w {side} l {side}")
+    for key, fingers in ALWAYS_ON_FINGERS.items():
+        devices[f"switch_{key}"] = ("sky130_fd_pr__pfet_01v8_lvt",
+                                    f"w {ALWAYS_ON_FINGER} l 0.35 nf {fingers} guard 1 botc 0 viagb 100")
     return run_magic(build, devices, "dev")
 
 
 def track_order(nets):
-    """Row tracks from o1p to o1n, the p steering nets, vdd and the n steering nets between them."""
+    """Row tracks from fixedp to fixedn, the p steering nets, vdd and the n steering nets between them."""
     p_side = sorted(net for net in nets if net.startswith("steer") and net.endswith("p"))
     n_side = sorted(net for net in nets if net.startswith("steer") and net.endswith("n"))
-    order = ["o1p"] + p_side + ["m1d", "vdd"] + n_side + ["o1n"]
+    order = ["fixedp"] + p_side + ["m1_drain", "vdd"] + n_side + ["fixedn"]
     return [net for net in order if net in nets]
 
 
@@ -126,6 +136,12 @@ def draw_unit_wiring(cell, x, y, nets, drain, dummy):
         via1(cell, strip_x, y + ROW_TRACKS[nets.index(net)])
 
 
+def half_width(device):
+    """Half the spacing of a switch's centre from its neighbour's in a shared well."""
+    (well_x0, _), (well_x1, _) = device.bounding_box()
+    return (well_x1 - well_x0) / 2 - 0.265
+
+
 def draw_bank(library, devices, rows):
     cell = gdstk.Cell("atrpga_bank_c")
     library.add(cell)
@@ -134,7 +150,12 @@ def draw_bank(library, devices, rows):
     array_right = (columns - 0.5) * UNIT_PITCH_X + 0.3
     array_top = UNIT_PITCH_Y / 2 + 0.3
     array_bottom = -(len(rows) - 0.5) * UNIT_PITCH_Y - 0.3
-    bus_x = {net: array_right + 2.5 + 1.4 * index for index, net in enumerate(BUS_NETS)}
+
+    # Buses right of both the array and the switch row's last well
+    pairs = sum(4 * half_width(devices[f"switch{group}"]) + 3.0 for group in SWITCH_FINGERS) * 2
+    singles = sum(2 * half_width(devices[f"switch_{key}"]) + 3.0 for key, _, _, _ in ALWAYS_ON)
+    row_right = -3.0 + pairs + singles - 3.0 + 0.265
+    bus_x = {net: max(array_right, row_right) + 2.5 + 1.4 * index for index, net in enumerate(BUS_NETS)}
     vdd_x = array_left - 3.5
     mesh_offset = 1.145
 
@@ -180,12 +201,15 @@ def draw_bank(library, devices, rows):
     trunk_y = {net: trunk_top - 0.9 * index for index, net in enumerate(TRUNK_NETS)}
     switch_top = trunk_y[TRUNK_NETS[-1]] - 2.5
 
-    # Place the steering pairs, p half mirrored onto the n half
-    order = [(group, "p") for group in (4, 3, 2, 1)] + [(group, "n") for group in (1, 2, 3, 4)]
+    # Place the steering pairs, p half mirrored onto the n half, and the always-on switches between
+    order = [(group, "p") for group in (4, 3, 2, 1)] + [(0, None)] + [(group, "n") for group in (1, 2, 3, 4)]
     trunk_span = {net: [bus_x.get(net, array_left), bus_x.get(net, array_left)] for net in TRUNK_NETS}
     holds = []
     x = -3.0
     for group, side in order:
+        if not group:
+            x = draw_always_on(cell, devices, x, switch_top, trunk_y, trunk_span)
+            continue
         fingers = SWITCH_FINGERS[group]
         (well_x0, _), (well_x1, _) = devices[f"switch{group}"].bounding_box()
         half = (well_x1 - well_x0) / 2 - 0.265
@@ -251,16 +275,46 @@ def draw_bank(library, devices, rows):
     return cell
 
 
-def draw_switch_wiring(cell, x, y, fingers, drain, gate, trunk_y, trunk_span):
-    """Gate bar, drain track and the two drops to the channel."""
+def draw_always_on(cell, devices, x, switch_top, trunk_y, trunk_span):
+    """M1's switch between the base and leg switches, each with its well and source on a riser beside it."""
+    trim = (SWITCH_FINGER - ALWAYS_ON_FINGER) / 2
+    y = switch_top - SWITCH_RING_Y - 0.265
+    for key, drain, source, riser_side in ALWAYS_ON:
+        device = devices[f"switch_{key}"]
+        fingers = ALWAYS_ON_FINGERS[key]
+        half = half_width(device)
+        centre = x + half
+        cell.add(gdstk.Reference(device, (centre, y)))
+        draw_switch_wiring(cell, centre, y, fingers, drain, "vss", trunk_y, trunk_span, trim)
+
+        # Source track out to the riser, and the ring bar that ties the well to it
+        source_y = y - 3.5 + trim
+        riser_x = centre + riser_side * (half + 1.465)
+        sources = [centre + (strip - fingers / 2) * SWITCH_STRIP_PITCH for strip in range(0, fingers + 1, 2)]
+        for strip_x in sources:
+            via1(cell, strip_x, source_y)
+        track(cell, min(sources + [riser_x]) - 0.2, max(sources + [riser_x]) + 0.2, source_y)
+        rect(cell, MET1, centre - half + 0.1, y + SWITCH_RING_BAR_Y + trim - 0.23,
+             centre + half - 0.1, y + SWITCH_RING_BAR_Y + trim)
+        column(cell, riser_x, source_y - 0.25, trunk_y[source] + 0.25)
+        via2(cell, riser_x, source_y)
+        via2(cell, riser_x, trunk_y[source])
+        trunk_span[source][0] = min(trunk_span[source][0], riser_x)
+        x += 2 * half + 3.0
+    return x
+
+
+def draw_switch_wiring(cell, x, y, fingers, drain, gate, trunk_y, trunk_span, trim=0.0):
+    """Gate bar, drain track and the two drops to the channel; trim shortens each end for narrower fingers."""
     first = x - fingers * SWITCH_STRIP_PITCH / 2
     gate_x0 = first + SWITCH_STRIP_PITCH / 2 - 0.155
     gate_x1 = first + (fingers - 0.5) * SWITCH_STRIP_PITCH + 0.155
-    rect(cell, MET1, gate_x0, y + 4.025, gate_x1, y + 4.255)
-    via1(cell, first + SWITCH_STRIP_PITCH / 2, y + SWITCH_GATE_Y)
-    track(cell, gate_x0, gate_x1, y + SWITCH_GATE_Y)
+    gate_y = y + SWITCH_GATE_Y - trim
+    rect(cell, MET1, gate_x0, gate_y - 0.115, gate_x1, gate_y + 0.115)
+    via1(cell, first + SWITCH_STRIP_PITCH / 2, gate_y)
+    track(cell, min(gate_x0, x - 0.8), gate_x1, gate_y)
 
-    drain_y = y + 2.9
+    drain_y = y + 2.9 - trim
     strips = [first + strip * SWITCH_STRIP_PITCH for strip in range(1, fingers + 1, 2)]
     for strip_x in strips:
         via1(cell, strip_x, drain_y)
@@ -269,9 +323,10 @@ def draw_switch_wiring(cell, x, y, fingers, drain, gate, trunk_y, trunk_span):
     # Source straps down to the ring, which ties the well to the steering node
     for strip in range(0, fingers + 1, 2):
         strip_x = first + strip * SWITCH_STRIP_PITCH
-        rect(cell, MET1, strip_x - 0.115, y + SWITCH_RING_BAR_Y - 0.05, strip_x + 0.115, y + SWITCH_STRIP_Y[0] + 0.05)
+        rect(cell, MET1, strip_x - 0.115, y + SWITCH_RING_BAR_Y + trim - 0.05,
+             strip_x + 0.115, y + SWITCH_STRIP_Y[0] + trim + 0.05)
 
-    for net, drop_x, drop_y in ((gate, x - 0.6, y + SWITCH_GATE_Y), (drain, x + 0.6, drain_y)):
+    for net, drop_x, drop_y in ((gate, x - 0.6, gate_y), (drain, x + 0.6, drain_y)):
         column(cell, drop_x, drop_y - 0.25, trunk_y[net] + 0.25)
         via2(cell, drop_x, drop_y)
         via2(cell, drop_x, trunk_y[net])

@@ -10,7 +10,7 @@ xvref vdd vss vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage
 xrnetc vdd vss inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
-xbankc vdd pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
+xbankc vdd vss pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 xotac vdd vss x1p x1n x1p x1n o1p o1n o1p o1n vcmi vcmo pg ena enb atrpga_ota_c
 
 * fine stage
