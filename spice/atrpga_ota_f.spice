@@ -46,8 +46,11 @@ xm8n yn vbo vss vss sky130_fd_pr__nfet_01v8_lvt w=12 l=0.5 nf=3 ad=2.32 as=2.32 
 * Miller compensation
 xccp zp ap sky130_fd_pr__cap_mim_m3_1 w=23 l=23
 xccn zn an sky130_fd_pr__cap_mim_m3_1 w=23 l=23
-xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=3
-xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=3
+* About 3k, above 1/gm of the output pMOS alone, so the zero sits in the left half-plane near the
+* crossing. With the plain output sink the 1.5k of l=3 left 54.4 degrees in the output CM loop at
+* ff_cold, fine code 2; l=6 gives 58.2 there (pm bench), while l=8 took bw_min at ss_hot to 9.75 MHz.
+xrzp yp zp vss sky130_fd_pr__res_high_po w=1 l=6
+xrzn yn zn vss sky130_fd_pr__res_high_po w=1 l=6
 
 * Output common-mode feedback
 xrsp sensep scm vss sky130_fd_pr__res_high_po w=0.35 l=150
