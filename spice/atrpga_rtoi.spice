@@ -5,8 +5,9 @@
 * VDD/10 ladder
 * Every resistor in this block is a string of the res_high_po unit w=2.85 l=10.595 (1.35 kOhm at tt),
 * the unit of the resistor networks, so that Ru tracks every Rfb. Eight units make Ru.
-* The cut-off switch is wide because its drop divides by ten into vcmi (0.15 mV at tt).
-xladder_switch ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=48 l=0.35 nf=6 ad=6.96 as=9.28 pd=49.74 ps=66.32
+* The cut-off switch is wide because its drop divides by ten into vcmi (0.14 mV at tt). L = 1 um
+* rather than 0.35 um cuts its leakage with EN low from 3.2 uA to 0.07 uA at ff_hot for the same drop.
+xladder_switch ladder_top enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=160 l=1 nf=20 ad=23.2 as=25.52 pd=165.8 ps=182.38
 xr2_1 ladder_top r2_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xr2_2 r2_1 r2_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xr2_3 r2_2 r2_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -136,7 +137,9 @@ xr4_32 r4_31 z vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 * The tail is a resistor from vdd, not a mirror unit. A tail on pg would close a local loop through
 * the output that turns positive at the fast corners and leaves the amplifier gain without a defined sign.
 * It carries 11 uA at tt, 7 uA at ss_cold and 15 uA at ff_hot.
-xtail_switch tail_top enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* The switch has L = 1 um because at 0.35 um it leaked 0.36 uA with EN low at ff_hot, and the
+* amplifier's mirrors copied that into pg and the pull-up, about 1.2 uA in all.
+xtail_switch tail_top enb vdd vdd sky130_fd_pr__pfet_01v8_lvt w=12 l=1 nf=1 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xrtail_1 tail_top rtail_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrtail_2 rtail_1 rtail_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrtail_3 rtail_2 rtail_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
