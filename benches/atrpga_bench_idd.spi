@@ -22,14 +22,14 @@ xvref xdut_vdd_vref 0 xdut_vcmi xdut_vcmo xdut_vcmo xdut_pg xdut_ena xdut_enb at
 
 * coarse stage
 xrnetc xdut_vdd_rnetc 0 inp inn xdut_x1p xdut_x1n xdut_o1p xdut_o1n xdut_dc1 xdut_dc2 xdut_dc3 xdut_dc4
-+ xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 atrpga_rnet_c
++ xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 xdut_ena atrpga_rnet_c
 xbankc xdut_vdd_bankc 0 xdut_pg xdut_m1d xdut_o1p xdut_o1n xdut_dc1 xdut_dc2 xdut_dc3 xdut_dc4
 + xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 xdut_tcb0 xdut_tcb1 xdut_tcb2 xdut_tcb3 atrpga_bank_c
 xotac xdut_vdd_otac 0 xdut_x1p xdut_x1n xdut_x1p xdut_x1n xdut_o1p xdut_o1n xdut_o1p xdut_o1n
 + xdut_vcmi xdut_vcmo xdut_pg xdut_ena xdut_enb atrpga_ota_c
 
 * fine stage
-xrnetf xdut_vdd_rnetf 0 xdut_o1p xdut_o1n xdut_x2p xdut_x2n outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 atrpga_rnet_f
+xrnetf xdut_vdd_rnetf 0 xdut_o1p xdut_o1n xdut_x2p xdut_x2n outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 xdut_ena atrpga_rnet_f
 xbankf xdut_vdd_bankf xdut_pg outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 xdut_tfb0 xdut_tfb1 atrpga_bank_f
 xotaf xdut_vdd_otaf 0 xdut_x2p xdut_x2n xdut_x2p xdut_x2n outp outn outp outn
 + xdut_vcmi xdut_vcmo xdut_pg xdut_ena xdut_enb atrpga_ota_f

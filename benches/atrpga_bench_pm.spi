@@ -11,14 +11,14 @@ xvref vdd 0 xdut_vcmi xdut_vcmo xdut_vsense xdut_pg xdut_ena xdut_enb atrpga_vre
 
 * coarse stage
 xrnetc vdd 0 inp inn xdut_x1p xdut_x1n xdut_o1p xdut_o1n xdut_dc1 xdut_dc2 xdut_dc3 xdut_dc4
-+ xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 atrpga_rnet_c
++ xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 xdut_ena atrpga_rnet_c
 xbankc vdd 0 xdut_pg xdut_m1d xdut_o1p xdut_o1n xdut_dc1 xdut_dc2 xdut_dc3 xdut_dc4
 + xdut_tc0 xdut_tc1 xdut_tc2 xdut_tc3 xdut_tcb0 xdut_tcb1 xdut_tcb2 xdut_tcb3 atrpga_bank_c
 xotac vdd 0 xdut_x1p xdut_x1n xdut_k1p xdut_k1n xdut_o1pd xdut_o1nd xdut_o1p xdut_o1n
 + xdut_vcmi xdut_vcmo xdut_pg xdut_ena xdut_enb atrpga_ota_c
 
 * fine stage
-xrnetf vdd 0 xdut_o1p xdut_o1n xdut_x2p xdut_x2n outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 atrpga_rnet_f
+xrnetf vdd 0 xdut_o1p xdut_o1n xdut_x2p xdut_x2n outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 xdut_ena atrpga_rnet_f
 xbankf vdd xdut_pg outp outn xdut_df1 xdut_df2 xdut_tf0 xdut_tf1 xdut_tfb0 xdut_tfb1 atrpga_bank_f
 xotaf vdd 0 xdut_x2p xdut_x2n xdut_k2p xdut_k2n xdut_o2pd xdut_o2nd outp outn
 + xdut_vcmi xdut_vcmo xdut_pg xdut_ena xdut_enb atrpga_ota_f

@@ -23,7 +23,7 @@ xrtoi vdd 0 vcmi pg m1d ena enb atrpga_rtoi
 xvref vdd 0 vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage, bank ports through ammeters
-xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
+xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 ena atrpga_rnet_c
 xbankc vdd 0 pg bank_m1d bank_o1p bank_o1n bank_dc1 bank_dc2 bank_dc3 bank_dc4
 + tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 vmeter_m1d bank_m1d m1d 0
@@ -36,7 +36,7 @@ vmeter_dc4 bank_dc4 dc4 0
 xotac vdd 0 x1p x1n x1p x1n o1p o1n o1p o1n vcmi vcmo pg ena enb atrpga_ota_c
 
 * fine stage at code 0
-xrnetf vdd 0 o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 atrpga_rnet_f
+xrnetf vdd 0 o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 ena atrpga_rnet_f
 xbankf vdd pg outp outn df1 df2 tf0 tf1 tfb0 tfb1 atrpga_bank_f
 xotaf vdd 0 x2p x2n x2p x2n outp outn outp outn vcmi vcmo pg ena enb atrpga_ota_f
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22

@@ -25,7 +25,7 @@ xrtoi vdd 0 vcmi pg m1d ena enb atrpga_rtoi
 xvref vdd 0 vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage with the differential loop opened at the op-amp's gates
-xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
+xrnetc vdd 0 inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 ena atrpga_rnet_c
 xbankc vdd 0 pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 xotac vdd 0 gatep gaten x1p x1n o1p o1n o1p o1n vcmi vcmo pg ena enb atrpga_ota_c
 lbreakp x1p gatep 1G
@@ -36,7 +36,7 @@ vdrivep drivep 0 dc 0 ac 0.5
 vdriven driven 0 dc 0 ac 0.5 180
 
 * fine stage at code 0
-xrnetf vdd 0 o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 atrpga_rnet_f
+xrnetf vdd 0 o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 ena atrpga_rnet_f
 xbankf vdd pg outp outn df1 df2 tf0 tf1 tfb0 tfb1 atrpga_bank_f
 xotaf vdd 0 x2p x2n x2p x2n outp outn outp outn vcmi vcmo pg ena enb atrpga_ota_f
 xloadp outp 0 sky130_fd_pr__cap_mim_m3_1 w=22.22 l=22.22

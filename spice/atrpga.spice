@@ -9,12 +9,12 @@ xrtoi vdd vss vcmi pg m1d ena enb atrpga_rtoi
 xvref vdd vss vcmi vcmo vcmo pg ena enb atrpga_vref
 
 * coarse stage
-xrnetc vdd vss inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 atrpga_rnet_c
+xrnetc vdd vss inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 ena atrpga_rnet_c
 xbankc vdd vss pg m1d o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 tcb0 tcb1 tcb2 tcb3 atrpga_bank_c
 xotac vdd vss x1p x1n x1p x1n o1p o1n o1p o1n vcmi vcmo pg ena enb atrpga_ota_c
 
 * fine stage
-xrnetf vdd vss o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 atrpga_rnet_f
+xrnetf vdd vss o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 ena atrpga_rnet_f
 xbankf vdd pg outp outn df1 df2 tf0 tf1 tfb0 tfb1 atrpga_bank_f
 xotaf vdd vss x2p x2n x2p x2n outp outn outp outn vcmi vcmo pg ena enb atrpga_ota_f
 

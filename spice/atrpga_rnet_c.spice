@@ -1,6 +1,6 @@
 * atrpga coarse resistor network
 
-.subckt atrpga_rnet_c vdd vss inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3
+.subckt atrpga_rnet_c vdd vss inp inn x1p x1n o1p o1n dc1 dc2 dc3 dc4 tc0 tc1 tc2 tc3 ena
 
 * Every resistor is built from one unit, res_high_po w=2.85 l=10.595 (1.350 kOhm at tt, 27 C).
 * Every switch is built from one unit, nfet_01v8_lvt w=4 l=0.15 (359 Ohm at tt with its gate at
@@ -20,7 +20,7 @@ xrap_8 rap_mid x1p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrap_9 rap_mid x1p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrap_10 rap_mid x1p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 
-* Base feedback, 10.8k with an always-on switch unit
+* Base feedback, 10.8k with a switch unit that opens only while EN is low
 xrfb0p_1 o1p fb0p_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_2 fb0p_1 fb0p_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_3 fb0p_2 fb0p_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -29,7 +29,7 @@ xrfb0p_5 fb0p_4 fb0p_5 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_6 fb0p_5 fb0p_6 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_7 fb0p_6 fb0p_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_8 fb0p_7 fb0p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xmfb0p_1 fb0p vdd x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb0p_1 fb0p ena x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cfb1, 170 fF
 * Cfb1 stays well below CX/4, because its signal pole with the base resistor sets the
@@ -176,7 +176,7 @@ xrfb0n_5 fb0n_4 fb0n_5 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0n_6 fb0n_5 fb0n_6 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0n_7 fb0n_6 fb0n_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0n_8 fb0n_7 fb0n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xmfb0n_1 fb0n vdd x1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmfb0n_1 fb0n ena x1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Cfb1, 250 fF
 * Cfb1 is CX/4 for an estimated CX of 1.0 pF. Replace it with a quarter of the simulated CX.
@@ -311,7 +311,7 @@ xrd1p_6 dc1p_5 dc1p_6 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_7 dc1p_6 dc1p_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_8 dc1p_7 dc1p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_9 dc1p dc1px1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd1p_10 dc1px1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd1p_10 dc1px1 rd1p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_1 dc1 dc1n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_2 dc1n_1 dc1n_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_3 dc1n_2 dc1n_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -321,41 +321,76 @@ xrd1n_6 dc1n_5 dc1n_6 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_7 dc1n_6 dc1n_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_8 dc1n_7 dc1n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_9 dc1n dc1nx1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd1n_10 dc1nx1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd1n_10 dc1nx1 rd1n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 
 * Dummy load 2, one 6.75k copy per side
 xrd2p_1 dc2 dc2p_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_2 dc2p_1 dc2p_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_3 dc2p_2 dc2p_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_4 dc2p_3 dc2p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd2p_5 dc2p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd2p_5 dc2p rd2p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_1 dc2 dc2n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_2 dc2n_1 dc2n_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_3 dc2n_2 dc2n_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_4 dc2n_3 dc2n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd2n_5 dc2n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd2n_5 dc2n rd2n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 
 * Dummy load 3, one 3.375k copy per side
 xrd3p_1 dc3 dc3p_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd3p_2 dc3p_1 dc3p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd3p_3 dc3p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd3p_4 dc3p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd3p_3 dc3p rd3p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd3p_4 dc3p rd3p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd3n_1 dc3 dc3n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd3n_2 dc3n_1 dc3n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd3n_3 dc3n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd3n_4 dc3n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd3n_3 dc3n rd3n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd3n_4 dc3n rd3n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 
 * Dummy load 4, one 1.6875k copy per side
 xrd4p_1 dc4 dc4p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4p_2 dc4p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4p_3 dc4p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4p_4 dc4p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4p_5 dc4p vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4p_2 dc4p rd4p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4p_3 dc4p rd4p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4p_4 dc4p rd4p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4p_5 dc4p rd4p_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd4n_1 dc4 dc4n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4n_2 dc4n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4n_3 dc4n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4n_4 dc4n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd4n_5 dc4n vss vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4n_2 dc4n rd4n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4n_3 dc4n rd4n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4n_4 dc4n rd4n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+xrd4n_5 dc4n rd4n_ground vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+
+* Dummy-load switches, one unit per 13.5k
+* They open with EN low so that the steering nodes, and with them the steering switches' wells,
+* float up with o1p and o1n. A well held near vss clamps o1p a junction drop above it, and OTA_c's
+* output pMOS then leak with most of VDD across them.
+xmd1n_1 rd1n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd1p_1 rd1p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2n_1 rd2n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2n_2 rd2n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2p_1 rd2p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd2p_2 rd2p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3n_1 rd3n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3n_2 rd3n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3n_3 rd3n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3n_4 rd3n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3p_1 rd3p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3p_2 rd3p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3p_3 rd3p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd3p_4 rd3p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_1 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_2 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_3 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_4 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_5 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_6 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_7 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4n_8 rd4n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_1 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_2 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_3 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_4 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_5 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_6 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_7 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmd4p_8 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends atrpga_rnet_c
 

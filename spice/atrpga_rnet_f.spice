@@ -1,6 +1,6 @@
 * atrpga fine resistor network
 
-.subckt atrpga_rnet_f vdd vss o1p o1n x2p x2n outp outn df1 df2 tf0 tf1
+.subckt atrpga_rnet_f vdd vss o1p o1n x2p x2n outp outn df1 df2 tf0 tf1 ena
 
 * Every resistor is built from the coarse network's unit, res_high_po w=2.85 l=10.595
 * (1.350 kOhm at tt, 27 C), plus one trimmed piece of the same width where the value needs it.
@@ -32,14 +32,14 @@ xmfb0p_3 fb0p vdd x2p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as
 xrx0p_1 rx0p rx0p_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 * 1 unit, a 1390.0 Ohm piece and 8 switch units (95 Ohm) give 2835.0 Ohm
 xrx0p_2 rx0p_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.946
-xmx0p_1 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_2 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_3 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_4 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_5 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_6 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_7 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0p_8 x2p vdd rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_1 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_2 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_3 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_4 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_5 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_6 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_7 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0p_8 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cfb2, 125 fF
 * Cfb2 is CX2/4 for an estimated CX2 of 0.5 pF. Replace it with a quarter of the simulated CX2.
@@ -132,14 +132,14 @@ xmfb0n_3 fb0n vdd x2n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as
 xrx0n_1 rx0n rx0n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 * 1 unit, a 1390.0 Ohm piece and 8 switch units (95 Ohm) give 2835.0 Ohm
 xrx0n_2 rx0n_1 vss vss sky130_fd_pr__res_high_po w=2.85 l=10.946
-xmx0n_1 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_2 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_3 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_4 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_5 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_6 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_7 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmx0n_8 x2n vdd rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_1 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_2 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_3 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_4 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_5 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_6 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_7 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmx0n_8 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * Cfb2, 125 fF
 * Cfb2 is CX2/4 for an estimated CX2 of 0.5 pF. Replace it with a quarter of the simulated CX2.
@@ -235,7 +235,7 @@ xrd1p_21 df1p_20 df1p_21 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_22 df1p_21 df1p_22 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_23 df1p_22 df1p_23 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1p_24 df1p_23 df1p_24 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd1p_25 df1p_24 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.502
+xrd1p_25 df1p_24 rd1p_ground vss sky130_fd_pr__res_high_po w=2.85 l=4.502
 xrd1n_1 df1 df1n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_2 df1n_1 df1n_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_3 df1n_2 df1n_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -260,7 +260,7 @@ xrd1n_21 df1n_20 df1n_21 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_22 df1n_21 df1n_22 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_23 df1n_22 df1n_23 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd1n_24 df1n_23 df1n_24 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd1n_25 df1n_24 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.502
+xrd1n_25 df1n_24 rd1n_ground vss sky130_fd_pr__res_high_po w=2.85 l=4.502
 
 * Dummy load 2, one 26.254k copy per side
 * 19 units and a 604.0 Ohm piece
@@ -283,7 +283,7 @@ xrd2p_16 df2p_15 df2p_16 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_17 df2p_16 df2p_17 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_18 df2p_17 df2p_18 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2p_19 df2p_18 df2p_19 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd2p_20 df2p_19 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.045
+xrd2p_20 df2p_19 rd2p_ground vss sky130_fd_pr__res_high_po w=2.85 l=4.045
 xrd2n_1 df2 df2n_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_2 df2n_1 df2n_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_3 df2n_2 df2n_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -303,6 +303,13 @@ xrd2n_16 df2n_15 df2n_16 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_17 df2n_16 df2n_17 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_18 df2n_17 df2n_18 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrd2n_19 df2n_18 df2n_19 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrd2n_20 df2n_19 vss vss sky130_fd_pr__res_high_po w=2.85 l=4.045
+xrd2n_20 df2n_19 rd2n_ground vss sky130_fd_pr__res_high_po w=2.85 l=4.045
+
+* Dummy-load switches
+* They open with EN low so that the steering wells float up with outp and outn.
+xmd1n_1 rd1n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd1p_1 rd1p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2n_1 rd2n_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmd2p_1 rd2p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 .ends atrpga_rnet_f
