@@ -725,3 +725,404 @@ bench with the stepped operating point gave bw_min 10.47 MHz and a ratio of 1.29
 10.51 and 1.292 with the transient point (signoff sim bw, one run each). The bandwidth falls
 at coarse code 0 (codes 0 to 2) against the middle codes; with OTA_c as a schematic the ratio
 was 1.30 at worst, so the drawn OTA_c's wiring is the likely cause, not traced yet to a node.
+
+Bandwidth ratio, attempt 2 of 3 (met)
+-------------------------------------
+
+The fall at coarse code 0 is OTA_c's output stage. At coarse code 0 every group's feedback
+resistor ends at X1, so OTA_c drives Rfb1 in parallel with Rin2, about 0.6 kOhm, while at code
+12 it drives the base resistor and Rin2, about 3.9 kOhm. A testbench copy of the bw bench at
+ff_hot (OTA_c and the bank extracted) that saves o1, x1 and OTA_c's first-stage outputs gave
+stage 1 alone 23.8 MHz at code 0, 39.2 at code 3, 51.7 at code 6, 38.7 at code 9 and 26.9 at
+code 12, against 30.5 MHz for stage 2 at fine code 0. In that run the output stage's gain (o1
+over ap, at 100 kHz) was 1.00 at code 0 and 3.87 at code 12, while the first stage's gain
+stayed at 146 to 164. The output pMOS gave gm 1.73 mS and the nMOS sink 1.56 mS at code 0, so
+into 0.6 kOhm the stage cannot reach the gain of 4 that the plan asks for, and the Miller loop
+loses about half of its gain-bandwidth at codes 0 to 2.
+
+Trials on that testbench copy, whole-circuit -3 dB bandwidth at ff_hot (one ngspice each):
+
+=====================================================  =========  =========
+change                                                 code 0     code 9
+=====================================================  =========  =========
+as drawn                                               17.78 MHz  23.74 MHz
+Cfb1 of 13.5 by 9 um instead of 9 by 9 um              17.75      22.73
+wiring capacitance of ap and an left out               18.96      24.07
+output pMOS and sink at 1.5 times their current        18.80      23.38
+output pMOS 1.5 or 2 times as wide                     17.81      23.76
+output sink twice as wide, same current                17.96      23.64
+pMOS loads at L = 2 um, same W/L                       18.05      23.47
+the same, half their wiring, output sink twice as wide 18.33      23.22
+=====================================================  =========  =========
+
+More output current works but costs 100 uA, and the supply row keeps 15 uA at tt. The pMOS
+loads (W 1280, L 4) put their drain diffusion and about 0.4 pF of drain wiring on ap and an. At
+L = 2 um the sign-off of signoff/atrpga_core.toml gave ota_c_loop_gain 55.5 at ff_hot (limit
+60), so the loads are now W 960, L 3 (66.1 at ff_hot), and the output sink is W 64 at the same
+9 Iu (gm/ID about 18). With OTA_c drawn and extracted again, signoff sim bw gave 1.33 at ff_hot
+and bw_min 10.05 MHz at ss_hot, with the class-AB bias resistors of both op-amps at 150 um
+(next section). The fine stage's plain output sink (below) raised both: 1.278 at ff_hot and
+bw_min 11.46 MHz at ss_hot, and its 3 kOhm nulling resistor then took them to the figures of
+the whole run at the end of this note.
+
+Settling after the +16 to -12 dB change, attempt 2 of 3 (met)
+--------------------------------------------------------------
+
+The tail traced above ("Fine-stage tail after the +16 to -12 dB code change") is the class-AB
+bias of both op-amps: a code change moves each output pMOS gate, the coupling capacitor copies
+the step onto the nMOS gate, and the bias resistor returns it with its RC time constant, which
+the first stage must follow from an input error. The settle bench at 1.08 V (signoff sim
+settle, one run each) gave:
+
+=============================================  ==============  ==============
+OTA_c resistor, OTA_f output stage             ff_hot          ss_cold
+=============================================  ==============  ==============
+500 um, class AB with 500 um (before)          2.36 us         0.21 us
+150 um, class AB with 150 um                   0.083 us        1.24 us
+150 um, plain sink (class A)                   0.45 us         0.52 us
+=============================================  ==============  ==============
+
+At ss_cold with 150 um in OTA_f the output was 1.56 mV off 0.2 us after the change, decaying
+with about 0.34 us, while o1 was only 0.18 mV off, so the fine stage carried most of the
+tail. The band is 1 % of the final output, 86 uV at ss_cold, because the output falls from 222
+mV to 8.6 mV. With 50 um in both op-amps a testbench copy settled in about 0.75 us (ss_cold)
+and 0.55 us (ff_hot), but bw_min at ss_hot fell to 8.5 MHz. OTA_f's output stage is now a
+plain current sink at vbo, without coupling capacitor or bias resistor. The largest signal
+current of that stage, 0.1 V a side into the 6 kOhm feedback at 0 dB, is 17 uA against its 3
+Iu. OTA_c keeps its class-AB stage, because it drives 0.6 kOhm at coarse code 0 (a testbench
+copy with a plain sink in OTA_c gave 15.7 MHz at code 0 at ff_hot and 9.5 MHz at ss_hot), with
+a 150 um bias resistor. What is left at 1.08 V is OTA_c's tail, 0.09 mV at 0.5 us at ss_cold.
+
+The plain sink costs linearity. The hd3 bench at ss_hot gave -50.4 dBc with it, against -74.6
+dBc with the class-AB stage and a 150 um resistor and -92.8 dBc with 500 um (testbench copies of
+the hd3 run folder, one ngspice each). At 0.4 Vppd and +16 dB about 10 uA of
+signal current flows into the fine feedback (0.1 V a side on about 9.5 kOhm), a third of the
+sink's 3 Iu. A class-AB stage with a 60 um resistor lowered the bandwidth by 17 %
+(8.8 MHz at code 14 at ss_hot in a testbench copy of the bw bench), and with 500 um in OTA_f and
+150 um in OTA_c the settle bench copy at ff_hot was still 1.3 mV off 0.5 us after the change
+(band 59 uV). A
+higher quiescent current does not fit, because the supply row keeps 11 uA at tt. The stretch row
+hd3 (at most -50 dBc) is met with 0.35 dB to spare.
+
+Fine-stage nulling resistor
+---------------------------
+
+With the plain output sink, OTA_f's output stage has only the pMOS gm, and its output pole
+came down: the pm bench at ff_cold gave 54.4 degrees in the fine output common-mode loop and
+56.2 in the fine signal loop (fine code 2), against 59.4 and 64.7 before. On a copy of the pm
+deck with only the fine loops at fine codes 0 to 2 (ff_cold), the nulling resistor of w 1, l 3
+(1.5 kOhm) gave 54.4 and 56.2, l = 5 57.0 and 60.1, l = 6 58.2 and 62.0, l = 8 60.7 and 65.7.
+The bw bench with l = 8 gave bw_min 9.75 MHz at ss_hot (missed), and a testbench copy of it
+gave 11.1 MHz with l = 5 and 10.75 MHz with l = 6. The resistor is l = 6, about 3 kOhm. The pm
+bench then gave 61.7 degrees at tt, 60.7 at ss_cold, 64.6 at ss_hot and 58.3 at ff_hot
+(signoff sim pm, one run each; the ff_cold run of that set was stopped, see below).
+
+Bank group-current error, fixed
+-------------------------------
+The coarse bank's group currents fell short of their count of M1 units by 1.24 % at ss_cold
+and 0.40 to 0.63 % at the other corners (bank bench, extracted, signoff run
+signoff/atrpga_core.toml), against the row bank_group_error of at most 1.0 %.
+
+In a testbench copy of that bench at ss_cold that prints the bank's inner nodes, m1d sat at
+0.537 V, the outputs at 0.575 V and the dummy loads at 0.532 V. A steering node sat at 0.664 V
+while its group fed the output and at 0.646 V while it fed its dummy load, so the steering
+switch dropped 89 to 114 mV and every group source had about 0.13 V less VDS than M1. With a
+gds/ID of about 0.1 /V for the unit device that is 1.24 %. At tt the drop was 45 to 51 mV and
+the error 0.54 %. The base and Rin2 leg units, which had no switch, were 0.19 to 0.32 % short,
+because OTA_c holds the outputs 28 mV (tt) to 38 mV (ss_cold) above VDD/2 while R4 holds m1d at
+VDD/2.
+
+A lower steering drop was not pursued. At ss_cold the switch carries 1.5 uA/um at a VSG of
+about 0.65 V against a threshold of 0.50 V (gm/ID 8.6 to 10.8 at L = 0.35 um, pfet_01v8_lvt
+tables), near the edge of saturation, so its drop follows its current density and gate level.
+In single-device runs at ss_cold group 1's switch dropped 89 mV, 54 mV at twice its width and
+31 mV at four times. With the outputs' 38 mV on top, only about four times the width would
+leave a clear margin to 1 %, and that is four times the gate load on every select line, which
+would change the make-before-break timing.
+
+Always-on switches
+~~~~~~~~~~~~~~~~~~
+
+M1, the base and the Rin2 leg now reach m1d and the outputs through always-on switches of the
+steering switches' kind: pfet_01v8_lvt, L = 0.35 um, 6 um of width per unit, gate at the
+select lines' low level and well on the source.
+
+============  =========  ==========  ===================  ======
+instance      drain      source      width                units
+============  =========  ==========  ===================  ======
+xon_m1        m1d        m1_drain    6 um, one finger     1
+xon_fixedp    o1p        fixedp      84 um, 14 fingers    14
+xon_fixedn    o1n        fixedn      84 um, 14 fingers    14
+============  =========  ==========  ===================  ======
+
+Every unit then sees the drop of an on group, and the dummy-load halves see the same drop as
+M1, because the dummy loads and m1d both sit at VDD/2. The switches use 6 um fingers, not the
+8 um of the steering pairs, because M1's switch carries one unit. In single-device runs at
+ss_cold (one testbench, the unit current forced into the source, drain at 0.575 V, gate at
+0 V) one unit on a 6 um finger put its source at 0.6647 V against 0.6641 V for group 1's
+switch (four units on three 8 um fingers), while one unit on an 8 um finger gave 0.648 V. The
+width per unit sets the drop, and the finger width does not.
+
+The gate needs a low level inside the bank, so atrpga_bank_c has a new port vss after vdd.
+spice/atrpga.spice and the benches that wire the bank (benches/bank_c.sp, benches/ota_c.sp,
+benches/atrpga_bench_idd.spi and benches/atrpga_bench_pm.spi) tie it to ground. M1's switch
+sits in the bank next to the steering pairs, so atrpga_rtoi is unchanged. R4 still holds m1d
+at VDD/2, the loop still sets M1's current, and M1's own drain sits one switch drop higher.
+The control logic, the drivers and the steering-node reservoirs are unchanged.
+
+Layout
+~~~~~~
+
+The three switches sit in the middle of the switch row, between the two group 1 pairs, with
+M1's switch at the centre of the row as M1 is at the centre of the array. Each has its own
+well, tied to its source by a ring bar and a riser beside it, and their gates share a vss
+trunk at the bottom of the channel. The base and leg tracks of each row, which carried o1p and
+o1n, now carry fixedp and fixedn at the same ends of the row, and M1's track carries m1_drain.
+The wider switch row pushes the buses to the right, so the cell measures 210.9 by 134.0 um
+(28263 um2) instead of 177.9 by 129.5 um (23036 um2). The common centroid and the 16 dummies
+are as before.
+
+Most of the outputs' wiring is now behind the switches. Extracted capacitance of each net,
+all couplings summed:
+
+============  ==========  =========
+net           before, fF  after, fF
+============  ==========  =========
+o1p           391         104
+o1n           337         112
+fixedp        (none)      403
+fixedn        (none)      348
+m1d           43.5        17.4
+m1_drain      (none)      72.8
+pg            1430        1467
+tc0 to tc3    21 to 57    26 to 62
+tcb0 to tcb3  20 to 55    26 to 63
+============  ==========  =========
+
+Each select line gained 5 to 8 fF of wiring, because the n half of the switch row moved right
+by about 31 um. The steer_lead figures below did not move.
+
+Results
+~~~~~~~
+
+Bank bench, bank and OTA_c extracted, from signoff run signoff/atrpga_core.toml before and
+after the change (group error is the row's figure, the worst group against its units of M1):
+
+=======  ===================  ===================  ====================  ====================
+corner   group error before   group error after    base and leg before   base and leg after
+=======  ===================  ===================  ====================  ====================
+tt       0.543 %              0.175 %              -0.195 %              -0.178 %
+ss_cold  1.243 %              0.192 %              -0.323 %              -0.191 %
+ss_hot   0.630 %              0.072 %              -0.083 %              -0.071 %
+ff_cold  0.427 %              0.167 %              -0.178 %              -0.169 %
+ff_hot   0.395 %              0.169 %              -0.173 %              -0.173 %
+=======  ===================  ===================  ====================  ====================
+
+The dummy-load halves now match M1 within 0.005 %. What is left is the outputs' common mode
+above VDD/2, which OTA_c sets, and it is common to the groups, the base and the leg. With
+every block a schematic (signoff sim signoff/atrpga_core.toml bank --schematic) the row gives
+0.156 % at tt and 0.158 % at ss_cold. In the same sign-off run DRC and LVS pass for both
+cells, the fault bank_c_on_gate_select still fails LVS, and ota_c_loop_gain reads 183.7 (tt),
+159.7 (ss_cold), 104.9 (ss_hot), 248.6 (ff_cold) and 71.8 (ff_hot), against 183.1, 157.9,
+104.2, 248.1 and 71.9 before.
+
+Whole IP, bank and OTA_c extracted, one run each of signoff sim signoff/atrpga.toml BENCH
+--corner CORNER (with --at vdd=1.08 for the settle bench), before (the unchanged revision,
+rebuilt and extracted in a copy) and after:
+
+======================  ========  ===================  =========  =========
+figure                  bench     corner               before     after
+======================  ========  ===================  =========  =========
+step_error, dB          gain      ss_cold              0.0285     0.0314
+step_error, dB          gain      ff_hot               0.0635     0.0653
+function, dB            function  ss_cold              1.392      1.393
+function, dB            function  ff_hot               1.387      1.391
+settle_time, us         settle    ss_cold, 1.08 V      0.0732     0.0736
+settle_time, us         settle    ff_hot, 1.08 V       0.881      0.874
+settle_cm, mV           settle    ss_cold, 1.08 V      14.19      14.13
+settle_cm, mV           settle    ff_hot, 1.08 V       15.27      15.29
+settle_time_down, us    settle    ss_cold, 1.08 V      0.211      0.197
+settle_time_down, us    settle    ff_hot, 1.08 V       2.356      2.364
+settle_cm_down, mV      settle    ss_cold, 1.08 V      24.60      25.03
+settle_cm_down, mV      settle    ff_hot, 1.08 V       18.75      18.88
+settle_pg, mV           settle    ss_cold, 1.08 V      1.738      1.669
+settle_pg, mV           settle    ff_hot, 1.08 V       0.882      0.870
+steer_lead, ns          settle    ss_cold, 1.08 V      8.969      8.969
+steer_lead, ns          settle    ff_hot, 1.08 V       1.709      1.712
+bw_min, MHz             bw        ss_hot               10.51      10.60
+bw_ratio                bw        ss_hot               1.292      1.298
+supply_current, mA      idd       tt                   3.1806     3.1850
+======================  ========  ===================  =========  =========
+
+Every gain moved by less than 0.007 dB. The worst step at ff_hot (code 11 to 12) is 0.0018 dB
+longer, and coarse code 0 lost 0.005 to 0.007 dB at both corners, which was not traced.
+settle_time_down at ff_hot still misses its row, as before. The supply current rose by 4.4 uA
+(bank_c 1.6449 to 1.6499 mA at code 0, idd bench), because the 120 group units now carry what
+their count of M1 units calls for. No bias branch was added, and the row keeps 15 uA.
+
+The row's entry in signoff/pending is removed. The hunk of the fault patch
+tests/faults/bank_c_on_gate_select.patch now names the line where the pair loop starts.
+
+The other benches ran on this change only in the whole run at the end of this note.
+
+Supply current with EN low, fixed
+---------------------------------
+
+With EN low the startup bench gave 11.07 uA at ff_hot against the idd_off row's 5 uA
+(``signoff sim signoff/atrpga.toml startup --corner ff_hot``), 9.64 uA at x_ff_hot_low and
+10.84 uA at x_ff_rc_high. An operating point of the same deck with EN held low at ff_hot (a
+testbench copy of the startup deck, bank_c and OTA_c extracted) shows where the current goes:
+
+=====================================  ==========  ==============================================
+device                                 current     path from its drain
+=====================================  ==========  ==============================================
+R-to-I ladder switch (W 48, L 0.35)    3.20 uA     the ladder to vss
+OTA_c output pMOS xm7p, xm7n           1.81 uA     o1p at 0.22 V, then the coarse base feedback
+                                       each        to the source, and Rin2 and the fine base
+                                                   shunt to vss
+OTA_f output pMOS xm7p, xm7n           0.93 uA     outp at 0.095 V, then the fine base feedback
+                                       each        and base shunt to vss
+R-to-I tail switch (W 4, L 0.35)       0.36 uA,    the tail resistor into the error amplifier,
+                                       1.17 uA     whose mirrors copy it into pg (0.51 uA
+                                       with its    against the pg pull-up) and into the
+                                       copies      pull-up diode (0.30 uA)
+the rest                               about 1.2   mostly OTA_c's tail into its enable switch
+                                       uA          (0.16 uA) and bank_c's units into the dummy
+                                                   loads
+=====================================  ==========  ==============================================
+
+Every device in the table is a pfet_01v8_lvt at VGS = 0. An nfet_01v8_lvt at VGS = 0 leaks far
+less at ff_hot (10 nA for an X1 sink of W = 1000 um, 0.5 nA at W = 32 um, L = 0.5 um), so a
+node whose only DC paths are off nMOS devices rises to VDD and its pMOS lose their VDS.
+
+The OTA outputs cannot rise, because the base switches of both resistor networks have their
+gates at vdd. The coarse base feedback ties o1p to x1p, which the 2.5 kOhm source holds at
+VDD/2, and the fine base shunt ties x2p to vss, so o1p sits at 0.22 V and outp at 0.095 V.
+While the IP is disabled the source also drives 33 uA per side through the coarse base
+feedback, Rin2 and the fine base shunt to vss.
+
+Fix in the R-to-I converter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Both cut-off switches of the R-to-I converter now have L = 1 um, widened for the same
+on-resistance. In single-device testbenches the ladder switch at W = 160 um drops 1.35 mV at
+11 uA at tt (1.53 mV before) and 1.97 mV at ss_cold (2.10 mV), and leaks 0.063 uA at ff_hot
+instead of 3.2 uA. The tail switch at W = 12 um has 1.66 kOhm at tt (1.77 kOhm before) and
+2.46 kOhm at ss_cold (2.49 kOhm), and leaks 5 nA at ff_hot instead of 0.38 uA. Both are on
+while EN is high, in bias paths.
+
+The startup bench gives the following (``signoff sim signoff/atrpga.toml startup --corner C``,
+and ``signoff sim crossings/atrpga_crossings.toml startup --corner C`` for the crossings). The
+figures before come from the same run folders with the former R-to-I converter swapped back
+into cells.spice, except at ff_hot, where the bench was run on the revision before.
+
+=============  ==================  ==================  ================  ================
+corner         idd_off, before     idd_off, after      startup, before   startup, after
+=============  ==================  ==================  ================  ================
+tt             0.118 uA            0.077 uA            3.42 us           3.43 us
+ss_cold        0.046 uA            0.046 uA            5.74 us           5.76 us
+ss_hot         0.160 uA            0.121 uA            4.96 us           4.98 us
+ff_cold        0.252 uA            0.111 uA            2.44 us           2.44 us
+ff_hot         11.07 uA            6.78 uA, missed     2.91 us           2.91 us
+x_ff_hot_low   9.64 uA             6.06 uA, missed     3.42 us           3.44 us
+x_ff_rc_high   10.84 uA            6.75 uA, missed     3.55 us           3.56 us
+=============  ==================  ==================  ================  ================
+
+The start-up times grow by 10 to 20 ns, all of it after the supply ramp, so the longer
+switches most likely turn on later while the supply rises (not traced further). The supply
+current at the startup bench's operating point is 3.1481 mA at tt (3.1475 mA before). The
+gains of the gain bench moved by less than 1e-4 dB at every code, and the step error is
+0.03431 dB at tt (0.03430 dB before) and 0.06348 dB at ff_hot (0.06346 dB). The settle bench at
+ss_cold and 1.08 V gave the same figures within 0.2 %:
+
+=====================  ===========  ===========
+figure                 before       after
+=====================  ===========  ===========
+settle_us              0.07316      0.07318
+cm_excursion_mv        14.19        14.18
+settle_down_us         0.2109       0.2107
+cm_excursion_down_mv   24.60        24.60
+pg_excursion_mv        1.738        1.739
+steer_lead_ns          8.969        8.969
+=====================  ===========  ===========
+
+What is left, and the fix that needs a port
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+At ff_hot 5.5 uA of the 6.78 uA still come from the four output pMOS of OTA_c and OTA_f, so
+the row cannot be met in the R-to-I converter alone. The output pMOS drains can only float up if the coarse
+base feedback switches, the fine base shunt switches and the dummy loads are all opened while
+EN is low. The dummy loads must open as well, because the wells of the steering switches sit on
+the steering nodes, which the dummy loads hold near vss. With only the base switches opened,
+o1p and outp rise to 0.64 V, where the wells' junctions clamp them, and the supply current is
+still 5.19 uA at ff_hot. The networks have no enable port, and none of their code lines is high
+at every code while EN is high (every tc line is low at codes 12 to 14, and both tf lines at
+fine code 2), so atrpga_rnet_c and atrpga_rnet_f now have an ena port, wired in the top level
+and in the bench copies that instantiate the networks.
+
+The design now has these changes (first tried on a copy of the project):
+
+- The base feedback switch of the coarse network and the eight base shunt switches of the fine
+  network have their gates on ena.
+- Every dummy-load string ends in switch units to vss, gated by ena, in proportion to its
+  conductance (1, 2, 4 and 8 coarse units for dc1 to dc4, one fine unit for df1 and df2). The
+  resistors were not shortened, so each string is 2.3 to 2.9 % higher while EN is high.
+
+=============  ===========  =========  ====================================
+corner         idd_off      startup    latest settling after EN rises
+=============  ===========  =========  ====================================
+ff_hot         0.485 uA     2.92 us    1.97 us
+ss_cold        0.025 uA     5.76 us    4.81 us
+x_ff_hot_low   0.448 uA     3.44 us    not read
+x_ff_rc_high   0.484 uA     3.56 us    not read
+=============  ===========  =========  ====================================
+
+While EN is low, o1p, outp and the steering nodes then sit within 2 mV of VDD, and the source
+delivers 45 nA. The largest part left is OTA_c's tail (pfet_01v8_lvt, W = 640 um, L = 2 um),
+whose 0.16 uA flows to vss through its enable switch. With EN high the gain bench at tt gave
+every printed digit as before, and the settle bench at ss_cold and 1.08 V gave 14.46 mV of
+common-mode excursion (14.18 mV before) and 25.00 mV on the way down (24.60 mV), from the
+higher dummy loads. The bank bench at ss_cold (``signoff sim signoff/atrpga_core.toml bank
+--corner ss_cold``) gave a group error of 1.2405 %, against 1.2391 % with the R-to-I change alone
+and 1.2403 % before it.
+These figures come from the copy, before the bank's always-on switches and the op-amp changes
+above. On this revision signoff sim startup gave idd_off 0.481 uA at ff_hot and 0.025 uA at
+ss_cold, with start-up in 2.78 us and 5.69 us.
+
+
+Whole run and crossings after these changes
+-------------------------------------------
+
+signoff run signoff/atrpga.toml of commit 2c67833 (bank and OTA_c extracted, spec check 1376 s
+on 8 cores) met bw_ratio (1.298 at ff_hot, 1.21 to 1.28 elsewhere), bw_min (10.35 MHz at
+ss_hot), phase_margin (58.2 degrees at ff_cold), settle_time_down (0.47 us at ff_hot, 1.08 V),
+idd_off (0.48 uA at ff_hot) and the stretch row settle_time_fast (0.103 us at ss_hot, 1.08 V).
+step_error rose to 0.097 dB at ss_hot (0.0635 dB at ff_hot before). noise (38.8 nV/rtHz at
+ff_hot) and noise_stage2 (15.6 at ff_hot) did not move, and hd3 is -50.3 dBc at ss_hot (above).
+signoff run signoff/atrpga_core.toml gave zero DRC errors, an LVS match for both cells, the
+layout fault caught, bank_group_error at most 0.27 % (ff_hot) and ota_c_loop_gain at least 66.1
+(ff_hot).
+
+In the same run the pm bench at ff_cold took longer than at the other corners: its part with
+codes 8 to 14 ran for 809 s (353 to 599 s for every other part, all ten running side by side
+with the other benches). By the times of its raw files, each AC at code 9 took one to two
+minutes, where each AC's operating point needed repeated dynamic gmin stepping. A run of the
+bench at ff_cold alone before the bank change took 214 s for that part. The cause was not
+traced.
+
+make crossings on the same revision (gain, settle and startup at each crossing corner of
+crossings/atrpga_crossings.toml):
+
+=============  ==================  ==================================  =================
+corner         gain (step error)   settle (up, down)                   startup, idd_off
+=============  ==================  ==================================  =================
+x_ss_cold      0.054 dB            0.098 us, 0.329 us                  4.90 us, 0.025 uA
+x_ff_hot_low   0.393 dB, missed    0.070 us, 0.471 us                  3.32 us, 0.447 uA
+x_ss_rc_low    0.188 dB            0.083 us, 0.246 us                  4.16 us, 0.023 uA
+x_ff_rc_high   0.073 dB            0.145 us, 0.451 us                  3.40 us, 0.487 uA
+=============  ==================  ==================================  =================
+
+Every settle and startup case now meets its rows, and x_ss_rc_low gives a start-up figure. At
+x_ss_rc_low the common-mode excursion after the +16 to -12 dB change is 47.5 mV against 50. At
+x_ff_hot_low codes 0 to 2 sit 0.39 dB low against code 3, so the step error is at coarse code 0,
+where OTA_c drives its heaviest load; that case stays in signoff/pending.

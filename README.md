@@ -22,11 +22,9 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/atrpga.toml` that `.ci/run` made on a
-clean clone of this revision's circuits and benches (commit 33f63e9); the commits after it change
-only documents, the pending list's texts, a comment in signoff/atrpga.toml, the title of the
-demonstration plot, .ci/run's build (make -j) and one shared include for the benches'
-operating-point lines; the clean-clone runs of d67e291 and eb233ca gave the same figures. The circuits are simulated as schematics (kit
+Every figure below comes from one `signoff run signoff/atrpga.toml` of commit 2c67833 (the
+circuits, benches and layouts of this revision; the commits after it change only documents and
+the pending list). The circuits are simulated as schematics (kit
 transistors, resistors and capacitors, junction areas and estimated wire loads), with the
 control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
 current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
@@ -38,18 +36,18 @@ not met at every corner yet, and `signoff/pending` gives its figure and cause.
 
 | row | limit | tt | worst over the corners | bench | status |
 |---|---|---|---|---|---|
-| function_typical | at most 0.5 dB | 0.229 | 0.229 at tt | function | met |
-| function | at most 2 dB | 0.229 | 1.67 at ss_hot | function | met |
-| step_error | at most 0.25 dB | 0.0343 | 0.0635 at ff_hot | gain | met |
-| settle_time | at most 1 us | 0.0669 | 0.881 at ff_hot (1.08 V) | settle | met |
-| settle_cm | at most 50 mV | 14.8 | 16.6 at ff_cold (1.08 V) | settle | met |
+| function_typical | at most 0.5 dB | 0.193 | 0.193 at tt | function | met |
+| function | at most 2 dB | 0.193 | 1.64 at ff_hot | function | met |
+| step_error | at most 0.25 dB | 0.0453 | 0.0972 at ss_hot | gain | met |
+| settle_time | at most 1 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | met |
+| settle_cm | at most 50 mV | 16.9 | 19.7 at ff_cold (1.08 V) | settle | met |
 | lv_yield | at least 0.95 | (ss_cold only) | 1 at ss_cold, mean of 40 samples | lvyield | met |
-| noise | at most 35 nV/rtHz | 33.9 | 38.7 at ff_hot | noise | pending |
-| supply_current | at most 3.2 mA | 3.18 | 3.18 at tt | idd | met |
-| bw_min | at least 10 MHz | 19.2 | 10.5 at ss_hot | bw | met |
-| bw_ratio | at most 1.35 | 1.28 | 1.37 at ff_hot | bw | pending |
-| phase_margin | at least 55 deg | 62.2 | 58.6 at ff_hot | pm | met |
-| startup | at most 10 us | 3.42 | 5.74 at ss_cold | startup | met |
+| noise | at most 35 nV/rtHz | 33.9 | 38.8 at ff_hot | noise | pending |
+| supply_current | at most 3.2 mA | 3.19 | 3.19 at tt | idd | met |
+| bw_min | at least 10 MHz | 18.5 | 10.35 at ss_hot | bw | met |
+| bw_ratio | at most 1.35 | 1.23 | 1.30 at ff_hot | bw | met |
+| phase_margin | at least 55 deg | 61.7 | 58.2 at ff_cold | pm | met |
+| startup | at most 10 us | 3.41 | 5.69 at ss_cold | startup | met |
 | model_bw | at most 10 % | - | not measured | model | pending |
 | logic_bench | at most 0 | - | not measured | logic | pending |
 | logic_reset | at most 0 | - | not measured | logic | pending |
@@ -57,23 +55,28 @@ not met at every corner yet, and `signoff/pending` gives its figure and cause.
 | flow_slack_slow | at least 0 ns | - | not measured | flow | pending |
 | flow_slack_fast | at least 0 ns | - | not measured | flow | pending |
 | noise_stage2 | at most 8 nV/rtHz | 12.6 | 15.6 at ff_hot | noise | pending |
-| settle_time_down | at most 1 us | 0.429 | 2.36 at ff_hot (1.08 V) | settle | pending |
-| settle_cm_down | at most 50 mV | 17.9 | 24.6 at ss_cold (1.08 V) | settle | met |
-| settle_pg | at most 6.5 mV | 1.45 | 1.74 at ss_cold (1.08 V) | settle | met |
+| settle_time_down | at most 1 us | 0.320 | 0.471 at ff_hot (1.08 V) | settle | met |
+| settle_cm_down | at most 50 mV | 24.3 | 32.8 at ss_cold (1.08 V) | settle | met |
+| settle_pg | at most 6.5 mV | 1.30 | 1.49 at ss_cold (1.08 V) | settle | met |
 | steer_lead | at least 0 ns | 3.65 | 1.71 at ff_hot (1.08 V) | settle | met |
-| idd_off | at most 5 uA | 0.118 | 11.1 at ff_hot | startup | pending |
-| hd3 | at most -50 dBc | (slow corners only) | -93.8 at ss_hot | hd3 | stretch, met |
-| settle_time_fast | at most 0.2 us | 0.0669 | 0.881 at ff_hot (1.08 V) | settle | stretch, missed |
+| idd_off | at most 5 uA | 0.046 | 0.48 at ff_hot | startup | met |
+| hd3 | at most -50 dBc | (slow corners only) | -50.3 at ss_hot | hd3 | stretch, met |
+| settle_time_fast | at most 0.2 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | stretch, met |
+
+HD3 lost most of its margin (-93.8 dBc at ss_hot before) when the fine op-amp's output stage
+became a plain current sink, which the bandwidth and the code-change settling called for
+(doc/design_notes.rst, "Settling after the +16 to -12 dB change").
 
 ![Gain and -3 dB bandwidth of every code, tt, bank and OTA_c extracted](doc/gain_bw_tt.png)
 
 The plot is made by `make` (bw bench at tt, `atrpga/demo.py`).
 
-The drawn coarse core, checked alone by `signoff run signoff/atrpga_core.toml` (kind analog) in
-the same CI run: zero DRC errors in the KLayout and Magic decks for both cells, an LVS match in
-netgen for both, and the planted layout fault caught by LVS. OTA_c's loop gain at its real load
-(the project's row, at least 60) is met at every corner; the bank's worst group-current error
-(the project's row, at most 1.0 %) is 1.24 % at ss_cold (0.40 to 0.63 % elsewhere) and pending.
+The drawn coarse core, checked alone by `signoff run signoff/atrpga_core.toml` (kind analog) on
+the same commit, ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks for both
+cells, an LVS match in netgen for both, and the planted layout fault caught by LVS. OTA_c's
+loop gain at its real load (the project's row, at least 60) is 66.1 at worst (ff_hot), and the
+bank's worst group-current error (the project's row, at most 1.0 %) is 0.27 % at worst
+(ff_hot).
 
 ![The drawn coarse current bank](doc/bank_c_layout.png)
 
@@ -85,7 +88,7 @@ That `.ci/run` took 29 min 20 s on 8 cores; clean-clone runs of the later commit
 eb233ca (their build with make -j) took 31 min 27 s and 26 min 14 s, so the 30 minutes that CI
 aims at are met only at times (pending ci_time). The two
 drawn cells are simulated from Magic's extraction with each transistor's parallel fingers merged
-(2,113 fingers as 151 devices), and the AC, noise and hd3 benches find their operating points at
+(2,087 fingers as 156 devices), and the AC, noise and hd3 benches find their operating points at
 1.08 V by a short transient, where Newton and gmin stepping failed at some codes
 (doc/design_notes.rst).
 
