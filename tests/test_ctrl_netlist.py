@@ -1,5 +1,6 @@
 """The control netlist decodes every code, evaluated gate by gate."""
 
+import os
 import re
 from pathlib import Path
 
@@ -23,16 +24,20 @@ CELLS = {
 
 
 def read_netlist(path):
-    """Ports and (cell, inputs, output) of every instance."""
-    ports, gates = None, []
+    """Ports and (cell, inputs, output) of every instance of atrpga_ctrl."""
+    ports, gates, inside = None, [], False
     for line in path.read_text().splitlines():
         fields = line.split()
         if not fields:
             continue
         if fields[0] == ".subckt":
-            ports = fields[2:]
-        elif fields[0].startswith("x"):
-            cell = re.fullmatch(r"sky130_fd_sc_hd__(\w+)", fields[-1])[1]
+            inside = fields[1] == "atrpga_ctrl"
+            if inside:
+                ports = fields[2:]
+        elif fields[0] == ".ends":
+            inside = False
+        elif inside and fields[0].startswith("x"):
+            cell = re.fullmatch(r"atrpga_ctrl_(\w+)", fields[-1])[1]
             if cell not in CELLS:
                 raise AssertionError(f"no logic function for {cell}")
             # kit pin order: inputs, VGND VNB VPB VPWR, output
@@ -87,3 +92,51 @@ def test_a_swapped_term_is_found(tmp_path):
     _, gates = read_netlist(swapped)
     values = evaluate(gates, {"g0": False, "g1": False, "g2": False, "g3": True, "en": True})
     assert values["tc1"] != expected(8, True)["tc1"]
+
+
+def kit_cells():
+    """Pins and transistor lines of the kit's sky130_fd_sc_hd cells."""
+    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    cells, current = {}, None
+    for line in library.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0].lower() == ".subckt":
+            current = fields[1]
+            cells[current] = (fields[2:], [])
+        elif fields and fields[0].lower() == ".ends":
+            current = None
+        elif current and fields and fields[0][0] in "Xx":
+            cells[current][1].append(fields)
+    return cells
+
+
+def fingers(lines):
+    """Each transistor as (its two channel nets, gate, bulk, model, parameters), m expanded."""
+    found = []
+    for fields in lines:
+        params = [field for field in fields[6:] if not field.startswith("m=")]
+        count = [int(field[2:]) for field in fields[6:] if field.startswith("m=")] or [1]
+        key = (tuple(sorted((fields[1], fields[3]))), fields[2], fields[4], fields[5], tuple(params))
+        found += [key] * count[0]
+    return sorted(found)
+
+
+def test_merged_cells_hold_every_kit_finger():
+    """Each atrpga_ctrl_CELL has the kit cell's pins and, with m expanded, its transistors."""
+    kit = kit_cells()
+    merged, current = {}, None
+    for line in NETLIST.read_text().splitlines():
+        fields = line.split()
+        if fields and fields[0] == ".subckt" and fields[1].startswith("atrpga_ctrl_"):
+            current = fields[1]
+            merged[current] = (fields[2:], [])
+        elif fields and fields[0] == ".ends":
+            current = None
+        elif current and fields and fields[0].startswith("X"):
+            merged[current][1].append(fields)
+    assert merged, "no merged cells in the netlist"
+    for name, (pins, lines) in merged.items():
+        kind = "sky130_fd_sc_hd__" + name.removeprefix("atrpga_ctrl_")
+        assert pins == kit[kind][0], f"{name}: pins differ from {kind}"
+        assert fingers(lines) == fingers(kit[kind][1]), f"{name}: transistors differ from {kind}"
+        assert len(lines) <= len(kit[kind][1])
