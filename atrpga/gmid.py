@@ -40,7 +40,9 @@ def sweep_deck(device, corner, lengths, data_file):
     polarity, _ = DEVICES[device]
     process, temp = CORNERS[corner]
     sign = 1 if polarity == "n" else -1
-    pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
+    pdk = os.environ.get("PDK_ROOT")
+    if not pdk:
+        raise SystemExit("gmid: PDK_ROOT is not set; the kit's models are read from it")
     width = WIDTH_UM
     junction = (f"ad={0.29 * width:.4f} as={0.29 * width:.4f} "
                 f"pd={2 * (width + 0.29):.4f} ps={2 * (width + 0.29):.4f}")

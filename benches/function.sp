@@ -14,6 +14,10 @@ vcode2 code2 0 pwl(0 0 6.0000u 0 6.0002u {vdd} 12.0000u {vdd} 12.0002u 0 18.0000
 vcode3 code3 0 pwl(0 0 12.0000u 0 12.0002u {vdd})
 venable enable 0 dc {vdd}
 
+* KLU suits this size: the same figures as the default solver, in about 30 % less time
+* (doc/design_notes.rst, "Run time of the benches")
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.tc0) v(xdut.tc3) v(xdut.tf0)

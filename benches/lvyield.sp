@@ -14,13 +14,15 @@ vcode2 code2 0 dc {vdd}
 vcode3 code3 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* Dynamic gmin stepping after Newton finds the operating point; source stepping alone now
-* fails here. KLU suits this size. The idle output is flat to 1 uV from the operating point
-* on, so 1.5 us of transient shows the settled values.
+* At 1.08 V the operating point comes from a short transient from the bias state, as in the
+* AC benches (benches/op_low_vdd.spi): Newton and gmin stepping took about 9000 iterations
+* here under mismatch. KLU suits this size. The idle output is flat to 1 uV from the operating
+* point on, so 1.5 us of transient shows the settled values.
 .option klu
 
 .control
 set num_threads=1
+.include benches/op_low_vdd.spi
 save v(outp) v(outn)
 tran 5n 1.5u
 write lvyield.raw v(outp) v(outn)

@@ -11,10 +11,12 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "pm.sp"
 
-# Two parts by default. Each ngspice holds about 1.35 GB, almost all of it the kit's models, so
-# two parts at each of five corners beside the other benches stay within 24 GB; three parts ran
-# that machine out of memory. The last part also measures the references at code 14.
-PARTS = int(os.environ.get("PM_PARTS", "2"))
+# Three parts by default. Each ngspice holds about 0.64 GB since the control logic's cells are
+# written with merged fingers (1.35 GB before, when three parts ran the 24 GB machine out of
+# memory), so fifteen parts beside the other benches stay well within it. The pm bench starts
+# late in the sign-off, and more parts shorten its tail. The last part also measures the
+# references at code 14.
+PARTS = int(os.environ.get("PM_PARTS", "3"))
 
 
 def code_ranges(parts):

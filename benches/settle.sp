@@ -14,6 +14,10 @@ vcode2 code2 0 pwl(0 0 3u 0 3.0002u {vdd} 6u {vdd} 6.0002u 0)
 vcode3 code3 0 pwl(0 0 3u 0 3.0002u {vdd} 6u {vdd} 6.0002u 0)
 venable enable 0 dc {vdd}
 
+* KLU suits this size: the same figures as the default solver, in about 30 % less time
+* (doc/design_notes.rst, "Run time of the benches")
+.option klu
+
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.pg) v(xdut.o1p) v(xdut.o1n) v(xdut.tc0) v(xdut.tc1) v(xdut.tc2) v(xdut.tc3) v(xdut.tcb0) v(xdut.tcb1) v(xdut.tcb2) v(xdut.tcb3) v(xdut.tf0) v(xdut.tf1) v(xdut.tfb0) v(xdut.tfb1) v(xdut.xbankf.steer1p) v(xdut.xbankf.steer2p)

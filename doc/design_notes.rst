@@ -223,7 +223,8 @@ The decoder is synthesised by yosys to sky130_fd_sc_hd cells, and the gate netli
 turned into a SPICE subcircuit of the kit's cells, so the analog benches run the same
 netlist that the flow will place. Only the cells' own transistors show the real edges,
 delays and skew into the switch and steering gates at 1.08 to 1.32 V; d_cosim of the RTL
-would not, and the cells' Liberty is characterised at 1.8 V.
+would not, and the cells' Liberty is characterised at 1.8 V. Later the cells were written
+into that file transcribed with their parallel fingers merged (see "Run time of the benches").
 
 Logic output drivers
 --------------------
@@ -1126,3 +1127,41 @@ Every settle and startup case now meets its rows, and x_ss_rc_low gives a start-
 x_ss_rc_low the common-mode excursion after the +16 to -12 dB change is 47.5 mV against 50. At
 x_ff_hot_low codes 0 to 2 sit 0.39 dB low against code 3, so the step error is at coarse code 0,
 where OTA_c drives its heaviest load; that case stays in signoff/pending.
+
+Run time of the benches
+-----------------------
+
+Clean-clone runs of .ci/run took 26 to 31 minutes on other machines (pending ci_time), and
+37 min 16 s on this one for the commit that merged the logic's fingers (below), with the spec
+check at 1787 s. Measurements, each one run of one bench at one corner in the sign-off's own
+simulator mode (the kit's hsa mode, set ngbehavior=hsa):
+
+* Control logic. Its 105 kit standard cells held about 1280 kit transistor instances, each a
+  subcircuit with a model that ngspice evaluates at every iteration. atrpga.ctrl_spice now writes
+  each standard cell that the gate netlist uses as a subcircuit of its own, atrpga_ctrl_CELL,
+  transcribed from the kit's sky130_fd_sc_hd__CELL with the parallel fingers (same gate, bulk,
+  model and sizes between the same two nets) written once with m=N: about 300 instances. The
+  supply leakage of every merged cell, input low and high, matched the kit's cell to 2.4e-5 in a
+  scratch deck, and a pytest case compares every merged cell with the kit's cell under
+  $PDK_ROOT, finger by finger. The startup bench at tt took 317 s before and 202 s after (same
+  startup figure, 3.4147 us; idd_off 0.0457 and 0.0434 uA, a leakage read 8 to 10 us into a
+  transient); the pm bench at tt went from 7 min 57 s wall and 15.0 CPU-minutes to 4 min 54 s
+  and 8.6 CPU-minutes, with the same least margin, 61.7129 degrees. Each ngspice of the pm bench
+  now holds 0.64 GB instead of 1.35 GB. A first reading put the gain in ngspice's subcircuit
+  expansion (76 s to 23 s a run), but that was read in a scratch folder without the hsa mode;
+  in that mode the expansion of the whole IP takes 5.1 s before and 3.2 s after.
+* Sparse solver. function, settle, startup and idd ran with ngspice's default sparse solver.
+  With KLU, function at ss_cold took 131 s instead of 187 s and settle at ss_cold (1.08 V) 165 s
+  instead of 230 s, with every printed figure equal to six digits (startup at tt: 149 s against
+  202 s, idd_off equal to 1e-6 uA). These benches now use KLU, as the AC benches did.
+* lvyield operating point. Each sample spent about 42 s on the operating point before its
+  transient and 39 s on the same point again before its AC run (about 9000 Newton iterations
+  each under mismatch at 1.08 V), and 3.5 s on the transient. With the short transient from
+  the bias state that the AC benches use at 1.08 V (benches/op_low_vdd.spi), sample 1 took 26 s
+  instead of 104 s; its offset moved by 0.1 uV, its common-mode error by 1.2 uV and its gain by
+  0.0004 dB.
+* pm parts. In that run the sign-off started the benches in the order of the specification's
+  rows, whatever their order in signoff/atrpga.toml, so the pm bench (phase_margin) began about
+  17 minutes into the spec check, and its parts at ss_cold, the
+  slowest corner, were the tail of the run. With 0.64 GB a process it now runs in three parts a
+  corner.
