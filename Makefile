@@ -69,13 +69,27 @@ test: pytest signoff pending
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration whole; OPEN passes, FAIL stops
+# every configuration whole, side by side (the drawn core's checks run while the IP's benches
+# do); each one's output is printed whole once all have ended; OPEN passes, FAIL stops
+SIGNOFF_LOGS := build/signoff-logs
+
 signoff: ctrl layout extracted
-	@set -e; for config in $(CONFIGS); do \
+	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.log $(SIGNOFF_LOGS)/*.rc; \
+	for config in $(CONFIGS); do \
 		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
+		( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
+		  echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+		case $$config in *.limits.toml) continue;; esac; \
+		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
-		$(SIGNOFF) run $$config; \
-	done
+		cat $(SIGNOFF_LOGS)/$$name.log; \
+		rc=$$(cat $(SIGNOFF_LOGS)/$$name.rc 2>/dev/null || echo missing); \
+		if [ "$$rc" != 0 ]; then echo "signoff run $$config: exit $$rc"; status=1; fi; \
+	done; exit $$status
 
 pending:
 	@echo "signoff/pending:"; cat signoff/pending
