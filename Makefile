@@ -11,9 +11,9 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout extracted pictures demo test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings clean
 
-all: tables ctrl layout extracted demo
+all: tables ctrl layout extracted
 
 # gm/ID tables from ngspice sweeps
 tables: $(TABLES)
@@ -59,12 +59,16 @@ build/extracted/%_merged.spice: build/layout/%.gds spice/%.spice atrpga/merge_pa
 	$(SIGNOFF) extract signoff/atrpga_core.toml $* -D merged=
 	$(PYTHON) -m atrpga.merge_parallel build/extracted/$*.spice $@
 
-# typical-corner demonstration: gain and bandwidth at every code
+# typical-corner demonstration: gain and bandwidth at every code, from a bw run of its own
 demo: ctrl extracted
 	$(SIGNOFF) sim signoff/atrpga.toml bw --corner tt
 	$(PYTHON) -m atrpga.demo build/signoff/atrpga.sim.bw/spec/bw/tt build/demo/gain_bw_tt.png
 
-test: pytest signoff pending
+# the same plot from the sign-off's own bw run at tt, after make signoff
+plot:
+	$(PYTHON) -m atrpga.demo build/signoff/atrpga/spec/bw/tt build/demo/gain_bw_tt.png
+
+test: pytest signoff plot pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests

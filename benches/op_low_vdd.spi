@@ -1,8 +1,11 @@
 * control lines, included at the start of a bench's .control: how the operating point is found.
 * At 1.08 V (the ss corners) Newton and gmin stepping fail at some codes and then cost several
 * times more, so 20 us of transient from the bias state finds it there; at 1.2 and 1.32 V
-* dynamic gmin stepping finds it (doc/design_notes.rst)
+* dynamic gmin stepping finds it, and Newton from the initial guess, which failed there first
+* (tt, code 0), is skipped: the same loop data in 13 % less time (doc/design_notes.rst)
 let vdd_op = @vdd[dc]
 if vdd_op < 1.15
   optran 0 0 0 200n 20u 0
+else
+  option noopiter
 end

@@ -69,7 +69,8 @@ became a plain current sink, which the bandwidth and the code-change settling ca
 
 ![Gain and -3 dB bandwidth of every code, tt, bank and OTA_c extracted](doc/gain_bw_tt.png)
 
-The plot is made by `make` (bw bench at tt, `atrpga/demo.py`).
+The plot is made by `make test` from the sign-off's bw run at tt, or by `make demo` from a run
+of its own (`atrpga/demo.py`).
 
 The drawn coarse core, checked alone by `signoff run signoff/atrpga_core.toml` (kind analog) on
 the same commit, ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks for both
@@ -101,10 +102,11 @@ command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is 
 
 | command | what it does |
 |---|---|
-| `make` | builds the gm/ID tables, the control logic's transistor-level netlist, the layouts of the coarse bank and OTA_c and their extracted netlists, and runs the typical-corner gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
+| `make` | builds the gm/ID tables, the control logic's transistor-level netlist, the layouts of the coarse bank and OTA_c and their extracted netlists |
+| `make demo` | runs the bw bench at tt and plots the gain and bandwidth of every code (`build/demo/gain_bw_tt.png`) |
 | `make layout` | draws the coarse current bank and OTA_c into `build/layout/atrpga_bank_c.gds` and `build/layout/atrpga_ota_c.gds` |
 | `make extracted` | extracts both drawn cells with `signoff extract` (Magic) and merges each transistor's parallel fingers into one instance (`atrpga/merge_parallel.py`), giving the netlists that every bench simulates (`build/extracted/*_merged.spice`) |
-| `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/`, then prints `signoff/pending` |
+| `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, plots the gain and bandwidth of every code from the sign-off's bw run at tt (`build/demo/gain_bw_tt.png`), then prints `signoff/pending` |
 | `make crossings` | outside CI: the gain, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
 
 `.ci/run` installs what these use, calls `make` and `make test`, and prints its wall time.
