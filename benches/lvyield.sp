@@ -15,7 +15,7 @@ vcode3 code3 0 dc {vdd}
 venable enable 0 dc {vdd}
 
 * At 1.08 V the operating point comes from a short transient from the bias state, as in the
-* AC benches (benches/op_low_vdd.spi): Newton and gmin stepping took about 9000 iterations
+* AC benches (benches/op_low_vdd.spi): Newton and gmin stepping took about 7300 iterations
 * here under mismatch. KLU suits this size. The idle output is flat to 1 uV from the operating
 * point on, so 1.5 us of transient shows the settled values.
 .option klu

@@ -1131,7 +1131,7 @@ where OTA_c drives its heaviest load; that case stays in signoff/pending.
 Run time of the benches
 -----------------------
 
-Clean-clone runs of .ci/run took 26 to 31 minutes on other machines (pending ci_time), and
+Clean-clone runs of .ci/run took 26 to 31 minutes on other machines (then pending as ci_time), and
 37 min 16 s on this one for the commit that merged the logic's fingers (below), with the spec
 check at 1787 s. Measurements, each one run of one bench at one corner in the sign-off's own
 simulator mode (the kit's hsa mode, set ngbehavior=hsa):
@@ -1154,14 +1154,36 @@ simulator mode (the kit's hsa mode, set ngbehavior=hsa):
   With KLU, function at ss_cold took 131 s instead of 187 s and settle at ss_cold (1.08 V) 165 s
   instead of 230 s, with every printed figure equal to six digits (startup at tt: 149 s against
   202 s, idd_off equal to 1e-6 uA). These benches now use KLU, as the AC benches did.
-* lvyield operating point. Each sample spent about 42 s on the operating point before its
-  transient and 39 s on the same point again before its AC run (about 9000 Newton iterations
-  each under mismatch at 1.08 V), and 3.5 s on the transient. With the short transient from
-  the bias state that the AC benches use at 1.08 V (benches/op_low_vdd.spi), sample 1 took 26 s
-  instead of 104 s; its offset moved by 0.1 uV, its common-mode error by 1.2 uV and its gain by
+* lvyield operating point. Sample 1 spent about 95 s of its 104 s on two operating points, the
+  one before its transient and the same one again before its AC run (15,224 iterations in all,
+  under mismatch at 1.08 V), and 5.4 s on the transient. With the short transient from the
+  bias state that the AC benches use at 1.08 V (benches/op_low_vdd.spi) it took 26 s (2,641
+  iterations); its offset moved by 0.1 uV, its common-mode error by 1.2 uV and its gain by
   0.0004 dB.
 * pm parts. In that run the sign-off started the benches in the order of the specification's
   rows, whatever their order in signoff/atrpga.toml, so the pm bench (phase_margin) began about
-  17 minutes into the spec check, and its parts at ss_cold, the
-  slowest corner, were the tail of the run. With 0.64 GB a process it now runs in three parts a
-  corner.
+  17 minutes into the spec check, and its parts at ss_cold, the slowest corner, were the tail
+  of the run. With 0.64 GB a process it now runs in three parts a corner.
+* Operating points at 1.2 and 1.32 V. Each AC run's operating point first tried Newton from
+  the initial guess, which failed in the runs read (tt, code 0; ff_cold, code 14), and then
+  found the point by dynamic gmin stepping. With
+  Newton skipped there (option noopiter in benches/op_low_vdd.spi), the pm bench's eight AC runs
+  at tt, code 0 took 34.1 s instead of 39.1 s (573 instead of 674 iterations an operating point),
+  and at ff_cold, code 14, 67.0 s instead of 75.3 s, with every saved loop vector equal to the
+  last digit.
+* Configurations and plot. make signoff runs signoff/atrpga.toml and signoff/atrpga_core.toml
+  side by side, and the gain and bandwidth plot is drawn from the sign-off's own bw run at tt
+  instead of a bw run of its own during make (76 s of the build).
+
+Clean-clone runs of .ci/run on this machine (8 cores), in order: 37 min 16 s with the logic's
+fingers merged (spec check 1787 s); 31 min 3 s with KLU, lvyield's operating point and pm in
+three parts (spec check 1466 s, the planted fault's run 162 s, build and pytest about 175 s);
+30 min 51 s with the configurations side by side (spec check 1524 s beside the core's checks,
+fault 152 s); 28 min 19 s for c55dcfc, with Newton skipped at 1.2 and 1.32 V and the plot taken
+from the sign-off's run (spec check 1478 s, fault 140 s), within the 30 minutes. Every figure of
+that run equals the run of 2c67833 to the README's digits except idd_off at tt (0.043 against
+0.046 uA, a leakage read during a transient) and step_error at ss_hot (0.0967 against 0.0972 dB).
+The pm bench's operating points remain the largest cost (about two fifths of the spec check's
+simulation time, estimated from the times of the run folders); one operating point a code for
+all its loops, through ngspice's S-parameter analysis with ports at each probe, would cut most
+of it, and is not built.

@@ -22,9 +22,9 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below comes from one `signoff run signoff/atrpga.toml` of commit 2c67833 (the
-circuits, benches and layouts of this revision; the commits after it change only documents and
-the pending list). The circuits are simulated as schematics (kit
+Every figure below comes from the `signoff run signoff/atrpga.toml` of a clean-clone `.ci/run`
+of commit c55dcfc (the circuits, benches and layouts of this revision; the commit after it
+changes only documents, a bench comment and the pending list). The circuits are simulated as schematics (kit
 transistors, resistors and capacitors, junction areas and estimated wire loads), with the
 control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
 current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
@@ -38,7 +38,7 @@ not met at every corner yet, and `signoff/pending` gives its figure and cause.
 |---|---|---|---|---|---|
 | function_typical | at most 0.5 dB | 0.193 | 0.193 at tt | function | met |
 | function | at most 2 dB | 0.193 | 1.64 at ff_hot | function | met |
-| step_error | at most 0.25 dB | 0.0453 | 0.0972 at ss_hot | gain | met |
+| step_error | at most 0.25 dB | 0.0453 | 0.0967 at ss_hot | gain | met |
 | settle_time | at most 1 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | met |
 | settle_cm | at most 50 mV | 16.9 | 19.7 at ff_cold (1.08 V) | settle | met |
 | lv_yield | at least 0.95 | (ss_cold only) | 1 at ss_cold, mean of 40 samples | lvyield | met |
@@ -59,7 +59,7 @@ not met at every corner yet, and `signoff/pending` gives its figure and cause.
 | settle_cm_down | at most 50 mV | 24.3 | 32.8 at ss_cold (1.08 V) | settle | met |
 | settle_pg | at most 6.5 mV | 1.30 | 1.49 at ss_cold (1.08 V) | settle | met |
 | steer_lead | at least 0 ns | 3.65 | 1.71 at ff_hot (1.08 V) | settle | met |
-| idd_off | at most 5 uA | 0.046 | 0.48 at ff_hot | startup | met |
+| idd_off | at most 5 uA | 0.043 | 0.48 at ff_hot | startup | met |
 | hd3 | at most -50 dBc | (slow corners only) | -50.3 at ss_hot | hd3 | stretch, met |
 | settle_time_fast | at most 0.2 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | stretch, met |
 
@@ -85,13 +85,16 @@ bank's worst group-current error (the project's row, at most 1.0 %) is 0.27 % at
 
 The pictures are written by `make pictures` (`layout/plot_layout.py`).
 
-That `.ci/run` took 29 min 20 s on 8 cores; clean-clone runs of the later commits d67e291 and
-eb233ca (their build with make -j) took 31 min 27 s and 26 min 14 s, so the 30 minutes that CI
-aims at are met only at times (pending ci_time). The two
-drawn cells are simulated from Magic's extraction with each transistor's parallel fingers merged
-(2,087 fingers as 156 devices), and the AC, noise and hd3 benches find their operating points at
-1.08 V by a short transient, where Newton and gmin stepping failed at some codes
-(doc/design_notes.rst).
+That `.ci/run` took 28 min 19 s on this machine's 8 cores (its spec check 1478 s, the planted
+fault's run 140 s), within the 30 minutes that CI aims at; the run of the commit before the
+last bench and build changes took 30 min 51 s there. Clean-clone runs of older commits took
+26 to 31 minutes on other machines, and 37 min 16 s on this one, so the time depends on the
+machine, and the margin here is about a minute and a half (doc/design_notes.rst, "Run time of
+the benches"). The two drawn cells are simulated from Magic's extraction with each transistor's
+parallel fingers merged (2,087 fingers as 156 devices), the control logic's kit cells with
+their parallel fingers merged, and the AC, noise, hd3 and lvyield benches find their operating
+points at 1.08 V by a short transient, where Newton and gmin stepping failed at some codes or
+took thousands of iterations (doc/design_notes.rst).
 
 ## Use
 
