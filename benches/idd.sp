@@ -15,8 +15,8 @@ vcode2 code2 0 pwl(0 0 4.0000u 0 4.0002u {vdd} 8.0000u {vdd} 8.0002u 0 12.0000u 
 vcode3 code3 0 pwl(0 0 8.0000u 0 8.0002u {vdd})
 venable enable 0 dc {vdd}
 
-* KLU suits this size: the same figures as the default solver, in about 30 % less time
-* (doc/design_notes.rst, "Run time of the benches")
+* KLU suits this size, as in the function and settle benches, where it gave the same figures
+* in about 30 % less time (doc/design_notes.rst, "Run time of the benches")
 .option klu
 
 .control

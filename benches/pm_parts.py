@@ -13,9 +13,9 @@ DECK = ROOT / "benches" / "pm.sp"
 
 # Three parts by default. Each ngspice holds about 0.64 GB since the control logic's cells are
 # written with merged fingers (1.35 GB before, when three parts ran the 24 GB machine out of
-# memory), so fifteen parts beside the other benches stay well within it. The pm bench starts
-# late in the sign-off, and more parts shorten its tail. The last part also measures the
-# references at code 14.
+# memory), so fifteen parts beside the other benches stay well within it; the pm bench starts
+# late in the sign-off and is its tail (doc/design_notes.rst, "Run time of the benches"). The
+# last part also measures the references at code 14.
 PARTS = int(os.environ.get("PM_PARTS", "3"))
 
 
