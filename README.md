@@ -23,9 +23,9 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 ## Results
 
 Every figure below comes from the `signoff run signoff/atrpga.toml` of a clean-clone `.ci/run`
-of commit c55dcfc (the circuits, benches and layouts of this revision; the commit after it
-changes only documents, a bench comment and the pending list). The circuits are simulated as schematics (kit
-transistors, resistors and capacitors, junction areas and estimated wire loads), with the
+of commit c55dcfc (the circuits, benches and layouts of this revision; the commits after it
+change only documents, comments in the benches and the pending list). The circuits are
+simulated as schematics (kit transistors, resistors and capacitors, junction areas and estimated wire loads), with the
 control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
 current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
 (capacitance only, Magic's netlist with parallel fingers merged). The tt column is the typical
