@@ -1180,7 +1180,8 @@ fingers merged (spec check 1787 s); 31 min 3 s with KLU, lvyield's operating poi
 three parts (spec check 1466 s, the planted fault's run 162 s, build and pytest about 175 s);
 30 min 51 s with the configurations side by side (spec check 1524 s beside the core's checks,
 fault 152 s); 28 min 19 s for c55dcfc, with Newton skipped at 1.2 and 1.32 V and the plot taken
-from the sign-off's run (spec check 1478 s, fault 140 s), within the 30 minutes. Every figure of
+from the sign-off's run (spec check 1478 s, fault 140 s), within the 30 minutes; a second run,
+of ceac0a5 (documents only after c55dcfc), took 24 min 18 s (spec check 1245 s, fault 149 s). Every figure of
 that run equals the run of 2c67833 to the README's digits except idd_off at tt (0.043 against
 0.046 uA, a leakage read during a transient) and step_error at ss_hot (0.0967 against 0.0972 dB).
 The pm bench's operating points remain the largest cost (about two fifths of the spec check's

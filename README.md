@@ -86,11 +86,12 @@ bank's worst group-current error (the project's row, at most 1.0 %) is 0.27 % at
 The pictures are written by `make pictures` (`layout/plot_layout.py`).
 
 That `.ci/run` took 28 min 19 s on this machine's 8 cores (its spec check 1478 s, the planted
-fault's run 140 s), within the 30 minutes that CI aims at; the run of the commit before the
-last bench and build changes took 30 min 51 s there. Clean-clone runs of older commits took
-26 to 31 minutes on other machines, and 37 min 16 s on this one, so the time depends on the
-machine, and the margin here is about a minute and a half (doc/design_notes.rst, "Run time of
-the benches"). The two drawn cells are simulated from Magic's extraction with each transistor's
+fault's run 140 s), and a second clean-clone run, of ceac0a5 (documents only after c55dcfc),
+took 24 min 18 s there (spec check 1245 s): within the 30 minutes that CI aims at in both. The
+run of the commit before the last bench and build changes took 30 min 51 s there. Clean-clone
+runs of older commits took 26 to 31 minutes on other machines, and 37 min 16 s on this one, so
+the time varies from run to run and machine to machine, and the margin was 1.7 to 5.7 minutes
+in these two runs (doc/design_notes.rst, "Run time of the benches"). The two drawn cells are simulated from Magic's extraction with each transistor's
 parallel fingers merged (2,087 fingers as 156 devices), the control logic's kit cells with
 their parallel fingers merged, and the AC, noise, hd3 and lvyield benches find their operating
 points at 1.08 V by a short transient, where Newton and gmin stepping failed at some codes or
