@@ -1,10 +1,11 @@
 """The control netlist decodes every code, evaluated gate by gate."""
 
-import os
 import re
 from pathlib import Path
 
 import pytest
+
+from atrpga import ctrl_spice
 
 ROOT = Path(__file__).resolve().parent.parent
 NETLIST = ROOT / "spice" / "atrpga_ctrl.spice"
@@ -94,22 +95,6 @@ def test_a_swapped_term_is_found(tmp_path):
     assert values["tc1"] != expected(8, True)["tc1"]
 
 
-def kit_cells():
-    """Pins and transistor lines of the kit's sky130_fd_sc_hd cells."""
-    library = Path(os.environ["PDK_ROOT"]) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-    cells, current = {}, None
-    for line in library.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0].lower() == ".subckt":
-            current = fields[1]
-            cells[current] = (fields[2:], [])
-        elif fields and fields[0].lower() == ".ends":
-            current = None
-        elif current and fields and fields[0][0] in "Xx":
-            cells[current][1].append(fields)
-    return cells
-
-
 def fingers(lines):
     """Each transistor as (its two channel nets, gate, bulk, model, parameters), m expanded."""
     found = []
@@ -123,17 +108,9 @@ def fingers(lines):
 
 def test_merged_cells_hold_every_kit_finger():
     """Each atrpga_ctrl_CELL has the kit cell's pins and, with m expanded, its transistors."""
-    kit = kit_cells()
-    merged, current = {}, None
-    for line in NETLIST.read_text().splitlines():
-        fields = line.split()
-        if fields and fields[0] == ".subckt" and fields[1].startswith("atrpga_ctrl_"):
-            current = fields[1]
-            merged[current] = (fields[2:], [])
-        elif fields and fields[0] == ".ends":
-            current = None
-        elif current and fields and fields[0].startswith("X"):
-            merged[current][1].append(fields)
+    kit = ctrl_spice.read_cells(ctrl_spice.default_cell_library())
+    merged = {name: cell for name, cell in ctrl_spice.read_cells(NETLIST).items()
+              if name.startswith("atrpga_ctrl_")}
     assert merged, "no merged cells in the netlist"
     for name, (pins, lines) in merged.items():
         kind = "sky130_fd_sc_hd__" + name.removeprefix("atrpga_ctrl_")
