@@ -76,18 +76,17 @@ pytest:
 # every configuration whole, side by side (the drawn core's checks run while the IP's benches
 # do); each one's output is printed whole once all have ended; OPEN passes, FAIL stops
 SIGNOFF_LOGS := build/signoff-logs
+SIGNOFF_CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
 signoff: ctrl layout extracted
 	@mkdir -p $(SIGNOFF_LOGS); rm -f $(SIGNOFF_LOGS)/*.log $(SIGNOFF_LOGS)/*.rc; \
-	for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue;; esac; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		( $(SIGNOFF) run $$config > $(SIGNOFF_LOGS)/$$name.log 2>&1; \
 		  echo $$? > $(SIGNOFF_LOGS)/$$name.rc ) & \
 	done; wait; \
 	status=0; \
-	for config in $(CONFIGS); do \
-		case $$config in *.limits.toml) continue;; esac; \
+	for config in $(SIGNOFF_CONFIGS); do \
 		name=$$(basename $$config .toml); \
 		echo "signoff run $$config"; \
 		cat $(SIGNOFF_LOGS)/$$name.log; \

@@ -17,8 +17,8 @@ vcode2 code2 0 dc {vdd} pwl(0 0 1u {vdd})
 vcode3 code3 0 dc {vdd} pwl(0 0 1u {vdd})
 venable enable 0 dc {vdd} pwl(0 0 1u {vdd} 25u {vdd} 25.0002u 0 35u 0 35.0002u {vdd})
 
-* Newton from the initial guess fails at the operating point, so go straight to source stepping
-* source stepping; KLU suits this size (doc/design_notes.rst, "Run time of the benches")
+* Newton from the initial guess fails at the operating point, so go straight to source stepping;
+* KLU suits this size (doc/design_notes.rst, "Run time of the benches")
 .option noopiter gminsteps=0 klu
 
 .control
