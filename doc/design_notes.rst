@@ -1134,7 +1134,8 @@ Run time of the benches
 Clean-clone runs of .ci/run took 26 to 31 minutes on other machines (then pending as ci_time), and
 37 min 16 s on this one for the commit that merged the logic's fingers (below), with the spec
 check at 1787 s. Measurements, each one run of one bench at one corner in the sign-off's own
-simulator mode (the kit's hsa mode, set ngbehavior=hsa):
+simulator mode (the kit's hsa mode, set ngbehavior=hsa), on the schematic with the bank and
+OTA_c extracted, as the sign-off simulates them:
 
 * Control logic. Its 105 kit standard cells held about 1280 kit transistor instances, each a
   subcircuit with a model that ngspice evaluates at every iteration. atrpga.ctrl_spice now writes
