@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout extracted pictures demo plot datasheet-plots test pytest signoff pending crossings clean
 
 all: tables ctrl layout extracted
 
@@ -64,9 +64,16 @@ demo: ctrl extracted
 	$(SIGNOFF) sim signoff/atrpga.toml bw --corner tt
 	$(PYTHON) -m atrpga.demo build/signoff/atrpga.sim.bw/spec/bw/tt build/demo/gain_bw_tt.png
 
-# the same plot from the sign-off's own bw run at tt, after make signoff
+# the datasheet's curves from the sign-off's own runs at tt, after make signoff
+RUNS := build/signoff/atrpga/spec
 plot:
-	$(PYTHON) -m atrpga.demo build/signoff/atrpga/spec/bw/tt build/demo/gain_bw_tt.png
+	$(PYTHON) -m atrpga.demo $(RUNS)/bw/tt build/demo/gain_bw_tt.png
+	$(PYTHON) -m atrpga.plots noise $(RUNS)/noise/tt build/demo/noise_tt.png
+	$(PYTHON) -m atrpga.plots settle $(RUNS)/settle/tt_vdd_1.08 build/demo/settle_tt.png --label "tt, 1.08 V, 27 C"
+
+# the committed curves of doc/, outside CI
+datasheet-plots: plot
+	cp build/demo/gain_bw_tt.png build/demo/noise_tt.png build/demo/settle_tt.png doc/
 
 test: pytest signoff plot pending
 

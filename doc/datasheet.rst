@@ -1,0 +1,162 @@
+atrpga datasheet
+================
+
+atrpga is a fully differential programmable-gain amplifier for the I channel of a low-power
+receive baseband, on SKY130 with 1.8 V devices. It runs from one 1.08 to 1.32 V supply over
+0 to 70 C and gives -12 to +16 dB in 2 dB steps, with a -3 dB bandwidth of 10 MHz or more at
+every code. It drives the 1 pF capacitor DAC of a following SAR converter directly.
+
+Two switched-current-resistor (SCR) stages are placed in cascade, after the SCR
+programmable-gain amplifier of Mak, U and Martins, "Experimental 1-V flexible-IF CMOS
+analogue-baseband chain for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and
+Systems, 2007), Section 5.2. At every code the shunt resistor of each stage is chosen so that
+the input resistance in parallel with it equals a quarter of the feedback resistance, so each
+feedback factor stays at 0.2 and the bandwidth stays nearly constant. Each switched feedback
+resistor has its own current source, which holds every virtual ground at VDD/10 and every
+output common mode at VDD/2. A code change therefore moves no operating point, and the group
+currents are steered to a dummy load, never cut.
+
+Block diagram
+-------------
+
+::
+
+                coarse stage (-12 to +12 dB)                  fine stage (0 to +4 dB)
+   inp -2.5k- RA -+- x1p -[ota_c]- o1p -+- Rin2 -+- x2p -[ota_f]- outp -|| 1 pF
+   inn -2.5k- RA -+- x1n -[     ]- o1n -+- Rin2 -+- x2n -[     ]- outn -|| 1 pF
+                  |  Rfb1 base + Cfb1, groups 1..4 (rnet_c)         |  Rfb2, Rx2 base + Cfb2, groups 1..2 (rnet_f)
+                  |  X1 sinks with input CMFB (ota_c)               |  X2 sinks (ota_f)
+                  |  group sources steered to o1 or a dummy (bank_c) |  fine sources (bank_f)
+   rtoi: vcmi = VDD/10 and the pg mirror line      vref: vcmo = VDD/2
+   ctrl: g[3:0], en -> tc[3:0], tf[1:0], both polarities, enables (sky130_fd_sc_hd cells)
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 62 20
+
+   * - block
+     - function
+     - supply current at tt
+   * - atrpga_rnet_c, atrpga_bank_c, atrpga_ota_c
+     - coarse stage: input resistor RA, feedback and shunt groups, steered group currents,
+       two-stage Miller op-amp with the X1 sinks (drawn)
+     - bank 1.650 mA, op-amp 0.850 mA
+   * - atrpga_rnet_f, atrpga_bank_f, atrpga_ota_f
+     - fine stage: Rin2, feedback and shunt groups, steered currents, op-amp with the X2 sinks
+     - bank 0.220 mA, op-amp 0.381 mA
+   * - atrpga_rtoi, atrpga_vref
+     - VDD/10 reference and the mirror line pg, VDD/2 buffer
+     - 0.044 mA each
+   * - atrpga_ctrl
+     - gain decode and make-before-break select drivers in kit standard cells
+     - leakage only
+
+The block currents are the idd bench's shares at tt, code 14 (sign-off run of the README's
+results).
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 12 74
+
+   * - pin
+     - direction
+     - description
+   * - vdd, vss
+     - supply
+     - 1.08 to 1.32 V, one supply for the analog blocks and the logic
+   * - inp, inn
+     - input
+     - from a 2.5 kOhm source per side at a common mode of VDD/2
+   * - outp, outn
+     - output
+     - 1 pF (cap_mim_m3_1) per side, common mode VDD/2
+   * - g3, g2, g1, g0
+     - input
+     - gain code 0 to 14, gain = -12 + 2 g dB; code 15 acts as 14; static levels from
+       sky130_fd_sc_hd buffers on VDD
+   * - en
+     - input
+     - 1 runs the IP; 0 turns every bias off and steers every group to its dummy load
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - quantity
+     - value
+   * - supply
+     - 1.08 to 1.32 V
+   * - temperature
+     - 0 to 70 C
+   * - source
+     - 2.5 kOhm per side, common mode VDD/2
+   * - load
+     - 1 pF per side
+   * - DC current drawn from the source's common mode
+     - 0.355 mA at tt, the same at every code (idd bench). The input resistors carry the
+       current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
+       must source it.
+   * - supply current with EN low
+     - 5 uA or less (project row idd_off)
+
+Gain is counted from the source's open-circuit voltage. The coarse code is c = g div 3
+(-12 + 6 c dB) and the fine code is f = g mod 3 (2 f dB). Code steps are exact ratios of
+poly resistors, while the absolute gain follows the poly against the external 2.5 kOhm
+source and moves by about +1.1 and -1.3 dB across the resistor corners (function row).
+
+You can change the code at any time. The new groups take their current before the old ones
+release it, and the output settles to 1 % of its final value within the settling rows below.
+
+Performance
+-----------
+
+Every row below is a limit of the specification or a row of the project's own (noise_stage2,
+settle_time_down, settle_cm_down, settle_pg, steer_lead, idd_off, bank_group_error,
+ota_c_loop_gain). The tt column is the typical corner (1.2 V, 27 C, unless a condition is
+given). The worst column is taken over tt, ss_cold (1.08 V, 0 C, slow devices, high
+resistors and capacitors), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C, fast devices, low
+resistors and capacitors) and ff_hot (1.32 V, 70 C). A source of "extracted" means the drawn
+coarse core (atrpga_bank_c and atrpga_ota_c) was simulated from Magic's extraction of its
+layout (capacitance only) and every other block as schematic transistors with junction areas
+and estimated wire loads, the control logic as the kit's cells at transistor level. "model
+against extracted" compares the model with such a run.
+
+.. include:: datasheet_figures.rst
+
+Error budget
+------------
+
+Curves
+------
+
+.. figure:: gain_bw_tt.png
+
+   Gain and -3 dB bandwidth of every code at tt, 1.2 V, 27 C (bw bench of the sign-off run,
+   extracted).
+
+.. figure:: noise_tt.png
+
+   Input-referred noise density at +16 dB, source included, at tt (noise bench of the
+   sign-off run, extracted).
+
+.. figure:: settle_tt.png
+
+   Both code changes, -12 to +16 dB and back, with 30 mV DC at the input, at tt and 1.08 V
+   (settle bench of the sign-off run, extracted).
+
+.. figure:: bank_c_layout.png
+
+   The drawn coarse current bank, atrpga_bank_c.
+
+.. figure:: ota_c_layout.png
+
+   The drawn coarse op-amp, atrpga_ota_c.
+
+Open rows
+---------
