@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings clean
+.PHONY: all tables ctrl logic layout extracted pictures demo plot test pytest signoff pending crossings clean
 
 all: tables ctrl layout extracted
 
@@ -37,6 +37,10 @@ build/ctrl/atrpga_ctrl.json: rtl/atrpga_ctrl_core.sv rtl/atrpga_ctrl.sv build/ct
 
 spice/atrpga_ctrl.spice: build/ctrl/atrpga_ctrl.json atrpga/ctrl_spice.py
 	$(PYTHON) -m atrpga.ctrl_spice $< $@
+
+# control logic benches in Icarus, as the sign-off's logic bench runs them
+logic: ctrl
+	$(PYTHON) benches/logic.py --dir build/logic --netlist spice/atrpga_ctrl.spice
 
 # drawn coarse core, bank and amplifier: kit device cells from Magic, placed and wired by gdstk
 layout: build/layout/atrpga_bank_c.gds build/layout/atrpga_ota_c.gds

@@ -1189,3 +1189,52 @@ The pm bench's operating points remain the largest cost (about two fifths of the
 simulation time, estimated from the times of the run folders); one operating point a code for
 all its loops, through ngspice's S-parameter analysis with ports at each probe, would cut most
 of it, and is not built.
+
+Control logic in Icarus
+-----------------------
+
+The logic bench (benches/logic.py, run by make logic and by the sign-off's logic bench)
+compiles two testbenches in Icarus against the RTL and against the yosys gate netlist
+build/ctrl/atrpga_ctrl.v, each with the kit's cell models. The decode testbench applies every
+code at both enable states, all 256 code changes with en high, an enable toggle at every code
+and all 256 code changes with en low followed by enabling, and compares every output with a
+reference decode written in the testbench from the gain rule (coarse group n, numbered 1 to 4 on
+tc0 to tc3, is on while c <= 4 - n). It also counts a pair whose two outputs are not
+complementary once settled, and any instant at which sel and sel_b of one pair are both high.
+The reset testbench holds 160 copies of the logic, each starting with every input and net
+unknown, and makes the inputs legal in one of five orders (en first, code first, both together,
+the code bit by bit after en, en low first). It counts every output that is still x or z at least
+64 ns after the last input moved.
+
+The define FUNCTIONAL selects the kit's zero-delay cell models. UNIT_DELAY is read only in the
+kit's flip-flop and latch cell models, which this logic does not use, and is set so that they
+compile without a warning. With zero-delay models a change settles within one time step, so the
+bench judges the decode and the power-up state, not the make-before-break timing, which the
+settle bench's steer_lead row judges on transistors.
+
+Each cross-coupled pair holds no state once its request is known. A request of 1 pulls sel_b
+low through the off inverter and the sel_b gate, which lets sel rise, and a request of 0 pulls
+sel low, which lets sel_b rise. The enable gate gives a request of 0 with en low whatever the
+code, so no output stays unknown in any order. A scratch copy whose sel gate took sel_b's sense
+in place of the request, so that the pair latched its power-up state, gave 1470 unknowns in the
+reset testbench, and a pytest case keeps that check.
+
+The bench also reads the transistor-level netlist that the analog benches simulate
+($SIGNOFF_NETLIST) and counts every instance whose cell or nodes differ from those that
+atrpga.ctrl_spice writes from the yosys netlist of the same run, and every transcribed kit cell
+that differs. Results of make logic and of signoff sim signoff/atrpga.toml logic --corner tt on
+this revision:
+
+=================================  ===========================  ===========================
+run                                RTL                          gate netlist
+=================================  ===========================  ===========================
+decode testbench, 1360 checks      0 mismatches, 0 overlaps     0 mismatches, 0 overlaps
+reset testbench, 160 cases         0 unknowns, 0 mismatches     0 unknowns, 0 mismatches
+netlist comparison, 105 instances  (not applicable)             0 differences
+=================================  ===========================  ===========================
+
+The sign-off figures were failures = 0 and unknowns = 0. The planted fault
+ctrl_tc1_term_mask (tc1's term mask written 16'h00ff, so code 8 leaves group 2 off), applied to
+a scratch copy and rebuilt with make ctrl, gave failures = 224 there: 102 mismatches in each
+decode testbench (tc1 and tcb1 at the 51 enabled checks of code 8) and 10 in each reset
+testbench.
