@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout extracted pictures demo plot flow test pytest signoff pending crossings clean
 
 all: tables ctrl layout extracted
 
@@ -67,6 +67,10 @@ demo: ctrl extracted
 # the same plot from the sign-off's own bw run at tt, after make signoff
 plot:
 	$(PYTHON) -m atrpga.demo build/signoff/atrpga/spec/bw/tt build/demo/gain_bw_tt.png
+
+# control logic through the kit's stock OpenROAD flow, outside sign-off, in build/flow
+flow: ctrl
+	$(PYTHON) flow/run_flow.py --work build/flow
 
 test: pytest signoff plot pending
 
