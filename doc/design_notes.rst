@@ -1189,3 +1189,68 @@ The pm bench's operating points remain the largest cost (about two fifths of the
 simulation time, estimated from the times of the run folders); one operating point a code for
 all its loops, through ngspice's S-parameter analysis with ports at each probe, would cut most
 of it, and is not built.
+
+Stock OpenROAD flow of the control logic
+----------------------------------------
+
+``flow/run_flow.py`` (``make flow``, and the sign-off bench flow) runs atrpga_ctrl through the
+kit's stock flow for sky130hd, from the RTL in ``rtl/`` to the routed and filled block, with
+two cores. It then times the routed block itself and compares its cells and nets with the
+transistor-level control netlist that the analog benches simulate.
+
+Every cell of the logic is a kit cell placed by hand, so the flow must keep them. A first run
+with the stock settings kept synthesis's cells but left a buf_4 between each select driver
+and its output pin (yosys insbuf on the pin's second name), and its floorplan step would
+have removed or resized cells. The settings in ``flow/config.mk`` are these:
+
+============================================ ================================================
+setting                                      reason
+============================================ ================================================
+dont_touch on every instance and net         set before the floorplan's repair, so no cell is
+                                             removed, resized or buffered
+dont_touch lifted around the PDN step        global_connect skips dont_touch instances
+                                             (ODB-0383) and left all 472 supply pins open
+SYNTH_INSBUF = 0                             no buf_4 at the select outputs
+DONT_BUFFER_PORTS = 1, SKIP_CTS_REPAIR_TIMING no port buffers, no hold repair on paths that
+= 1, SKIP_INCREMENTAL_REPAIR = 1             have no real clock
+conb_1 padded by one site before legalising  conb_1 beside some cells breaks npc.2
+CORNERS = slow fast                          ss_n40C_1v28 and ff_n40C_1v95
+============================================ ================================================
+
+The slow library is the kit's lowest-supply slow one. The IP runs down to 1.08 V, below any
+Liberty the kit ships, so this corner is faster than the real logic at its slowest, and the
+settle bench at 1.08 V remains the judge of that case. The fast library is the kit's fastest,
+so the hold check is the most pessimistic one the kit allows. Delays are derated by 5 %
+(0.95 early, 1.05 late).
+
+A virtual clock carries the budget. A code change must settle within 0.2 us (stretch), and
+the settle bench measures 0.103 us worst with this logic at transistor level. Any delay the
+flow adds goes straight into the settling, so the 97 ns left under the stretch limit is the
+period, with zero input and output delays, buf_2 drivers at the inputs and 0.5 pF on every
+output. A first budget of a tenth of that (10 ns) was missed at the slow corner: the path from
+g1 to tfb1 took 17.6 ns there, 5.6 ns of it in a one-hot nor4_1 term, whose four-high p-stack
+rises with a 5.7 ns slew at 1.28 V and -40 C.
+
+Each steering pair is a combinational loop (sel, its nor3 sense, the partner's nand2, sel_b,
+and back). OpenSTA cuts such a loop itself, at the nand2 B arc of sel_b_gate here, and
+set_disable_timing does not move that cut. ``flow/sta.tcl`` therefore opens the B pins of one
+nand2 of every pair in its own session, once for sel_gate and once for sel_b_gate, at each
+corner, checks that STA cuts no loop of its own, and times all 14 outputs for setup and hold.
+So both interlock paths (one pin falls, its sense trips, the partner rises) are timed whole.
+
+Figures of ``signoff sim signoff/atrpga.toml flow --corner tt`` on commit dd0a390:
+
+========================================== ===============================================
+figure                                     value
+========================================== ===============================================
+violations (routing DRC, antenna, netlist) 0 (0, 0, 0)
+slack_slow_ns                              1.600 (hold, en to ena); worst setup 76.58 ns
+slack_fast_ns                              0.304 (hold, en to ena); worst setup 95.22 ns
+critical path, slow corner                 g0 to tc0 through the sel_b_gate cut, 20.42 ns
+cells                                      105 logic cells as in the SPICE, same instance
+                                           names and nets, plus one conb_1 for the ties
+run time                                   51 s wall, 50 s user, 10 s system
+========================================== ===============================================
+
+The one conb_1 drives every tied-low decoder input, where the SPICE ties them to vss, and the
+comparison reads its outputs as the rails. Fill and tap cells are left out of it.

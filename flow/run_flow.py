@@ -332,7 +332,7 @@ def main(argv=None):
         # Time both loop cuts at each corner
         slacks = {}
         for corner, library in CORNERS.items():
-            worst = []
+            worst, paths = [], {}
             for cut in CUTS:
                 env = dict(os.environ, FLOW_CUT=cut, FLOW_LIBERTY=os.path.join(liberty_dir, library),
                            FLOW_ODB=os.path.join(results, "6_final.odb"),
@@ -346,10 +346,13 @@ def main(argv=None):
                 setup, hold = sta_slacks(text)
                 print(f"run_flow: {corner} ({library}), cut at {cut}: setup {setup:.4f} ns, hold {hold:.4f} ns")
                 worst += [setup, hold]
-                if cut == CUTS[0]:
-                    start = text.find("Startpoint:")
-                    print(f"run_flow: critical paths at {corner}, {log}")
-                    print(text[start:] if start >= 0 else "(none)")
+                paths[setup] = (log, text)
+
+            # Print the paths of the cut with the least setup slack
+            log, text = paths[min(paths)]
+            start = text.find("Startpoint:")
+            print(f"run_flow: critical paths at {corner}, {log}")
+            print(text[start:] if start >= 0 else "(none)")
             slacks[corner] = min(worst)
 
         # Compare the routed cells with the transistor-level netlist
