@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl logic layout extracted pictures demo plot datasheet-plots test pytest signoff pending crossings clean
+.PHONY: all tables ctrl logic flow layout extracted pictures demo plot datasheet-plots test pytest signoff pending crossings clean
 
 all: tables ctrl layout extracted
 
@@ -78,6 +78,10 @@ plot:
 # the committed curves of doc/, outside CI
 datasheet-plots: plot
 	cp build/demo/gain_bw_tt.png build/demo/noise_tt.png build/demo/settle_tt.png doc/
+
+# control logic through the kit's stock OpenROAD flow, outside sign-off, in build/flow
+flow: ctrl
+	$(PYTHON) flow/run_flow.py --work build/flow
 
 test: pytest signoff plot pending
 
