@@ -563,14 +563,24 @@ def sink_currents(log_path):
     return currents
 
 
+STAGE_TRACES = {
+    stage: [f"{kind}({node}{side})" for kind, node in (("v", f"xdut_g{stage}"), ("v", f"xdut_x{stage}"),
+                                                       ("v", f"xdut_k{stage}"), ("i", f"vg{stage}"),
+                                                       ("v", "xdut_o1" if stage == 1 else "out"))
+            for side in "pn"]
+    for stage in (1, 2)}
+NETWORK_TRACES = [f"i(vn{network}{copy}{port}{side})" for network in "cf" for copy, port in
+                  (("o", "x"), ("x", "x"), ("x", "i")) for side in "pn"]
+
+
 def parameters_from_runs(folder, vdd, temperature_c, corner):
     folder = Path(folder)
     result = Corner(corner=corner, vdd_v=vdd, temperature_c=temperature_c)
     currents = sink_currents(folder / "model_noise.log")
     for stage_number, run_codes, target in ((1, COARSE_RUN_CODES, result.coarse), (2, FINE_RUN_CODES, result.fine)):
         for code in run_codes:
-            traces = read_run(folder / f"model_s{stage_number}_g{code}.raw")
-            networks = read_run(folder / f"model_networks_g{code}.raw")
+            traces = read_run(folder / f"model_s{stage_number}_g{code}.raw", STAGE_TRACES[stage_number])
+            networks = read_run(folder / f"model_networks_g{code}.raw", NETWORK_TRACES)
             amplifier, x_node, _ = stage_from_run(traces, stage_number)
             network = networks_from_run(networks, stage_number == 1)
             x_node.sink_current_a = positive(currents[stage_number], "sink current")

@@ -1,0 +1,244 @@
+"""Tests of the model's equations and of the model bench's reading of ngspice output."""
+
+import importlib.util
+import math
+import shutil
+import subprocess
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atrpga import model
+
+CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).resolve().parent.parent
+BOLTZMANN = 1.380649e-23
+
+
+def single_pole(gbw_hz, dc_gain=1e6):
+    return model.OpAmp(dc_gain=dc_gain, poles_hz=(-gbw_hz / dc_gain,), zeros_hz=())
+
+
+def plain_stage(gbw_hz=100e6, input_ohm=1e3, feedback_ohm=1e3, shunt_siemens=3e-3, **x_node):
+    """beta = 1 / (1 + 1 + 3) = 0.2 with the default values and no capacitance."""
+    network = model.Network(input_ohm=input_ohm, feedback_ohm=feedback_ohm, shunt_siemens=shunt_siemens,
+                            feedback_farad=0.0, x_farad=0.0)
+    x_node = {"sink_siemens": 0.0, "sink_farad": 0.0, "gate_farad": 0.0} | x_node
+    return model.Stage(network=network, x=model.XNode(**x_node), amplifier=single_pole(gbw_hz))
+
+
+def cascade(first, second):
+    corner = model.Corner(corner="test", vdd_v=1.2, temperature_c=27.0)
+    corner.coarse = {coarse: first for coarse in range(5)}
+    corner.fine = {fine: second for fine in range(3)}
+    return corner
+
+
+def wire():
+    """A stage of unity gain and very wide bandwidth, so that a cascade shows the other stage."""
+    return plain_stage(gbw_hz=1e12, input_ohm=1e3, feedback_ohm=1e3, shunt_siemens=0.0)
+
+
+def load_bench():
+    spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+    bench = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(bench)
+    return bench
+
+
+# equations against known answers
+
+def test_single_pole_stage_bandwidth_is_gbw_times_beta():
+    print("single-pole stage, GBW 100 MHz, beta 0.2")
+    stage = plain_stage()
+    assert abs(stage.beta(np.array([1e3]))[0]) == pytest.approx(0.2, rel=1e-9)
+    corner = cascade(stage, wire())
+    assert model.bandwidth_hz(corner, 7) == pytest.approx(20e6, rel=0.01)
+
+
+def test_beta_falls_with_sink_conductance():
+    print("sink output resistance in beta")
+    stage = plain_stage(sink_siemens=1e-3)
+    assert abs(stage.beta(np.array([1e3]))[0]) == pytest.approx(1 / 6, rel=1e-9)
+    assert model.bandwidth_hz(cascade(stage, wire()), 0) == pytest.approx(100e6 / 6, rel=0.01)
+
+
+def test_beta_pole_from_x_capacitance():
+    print("beta pole: conductance over CX + Cfb")
+    stage = plain_stage(sink_siemens=0.0, gate_farad=4e-12)
+    stage.network.feedback_farad = 1e-12
+    assert stage.beta_pole_hz == pytest.approx(5e-3 / (2 * math.pi * 5e-12), rel=1e-9)
+
+
+def test_gain_of_known_network_with_finite_loop_gain():
+    print("gain of Rin 2.7k, Rfb 10.8k: 4, less 1 / (1 + A0 beta)")
+    stage = plain_stage(input_ohm=2700.0, feedback_ohm=10800.0, shunt_siemens=0.0)
+    stage.amplifier = single_pole(100e6, dc_gain=1000.0)
+    beta = (1 / 10800) / (1 / 2700 + 1 / 10800)
+    expected = -4.0 / (1 + 1 / (1000 * beta))
+    assert stage.response(np.array([10.0]))[0].real == pytest.approx(expected, rel=1e-4)
+    assert model.ideal_gain(stage.network) == pytest.approx(4.0)
+
+
+def test_cascade_is_non_inverting_and_each_stage_inverts():
+    stage = plain_stage()
+    assert stage.response(np.array([1e3]))[0].real < 0
+    corner = cascade(stage, stage)
+    assert corner.response(3, np.array([1e3]))[0].real > 0
+
+
+def test_resistor_noise_is_4ktr():
+    print("resistor noise against 4kT/R")
+    assert model.resistor_noise_a2(1000.0, 27.0) == pytest.approx(4 * BOLTZMANN * 300.15 / 1000.0, rel=1e-9)
+    stage = plain_stage(input_ohm=model.SOURCE_OHM + 200.0)
+    contributors = model.noise_contributors(cascade(stage, stage), 14, np.array([1e6]))
+    source = math.sqrt(contributors["source"][0])
+    assert source == pytest.approx(math.sqrt(2 * 4 * BOLTZMANN * 300.15 * model.SOURCE_OHM), rel=1e-9)
+    assert source == pytest.approx(9.10e-9, rel=0.01)
+
+
+def test_sink_noise_referred_through_rin():
+    print("sink shot noise 2qI, both sides, referred through Rin")
+    stage = plain_stage(input_ohm=2700.0, sink_current_a=222e-6, sink_noise_factor=1.0)
+    contributors = model.noise_contributors(cascade(stage, stage), 14, np.array([1e6]))
+    expected = math.sqrt(2 * 2 * 1.602176634e-19 * 222e-6) * 2700.0
+    assert math.sqrt(contributors["sinks_1"][0]) == pytest.approx(expected, rel=1e-9)
+
+
+def test_settling_of_single_pole_cascade():
+    print("1 % settling of a 20 MHz single pole: ln(100) / (2 pi 20 MHz)")
+    corner = cascade(plain_stage(), wire())
+    expected = math.log(100) / (2 * math.pi * 20e6)
+    assert model.settling_time_s(corner, 5) == pytest.approx(expected, rel=0.03)
+
+
+def test_opamp_fit_recovers_known_poles():
+    print("fit of a known loaded gain")
+    known = model.OpAmp(dc_gain=800.0, poles_hz=(-100e3, -60e6, -150e6, -400e6), zeros_hz=(-40e6, -90e6, 300e6))
+    freq = np.logspace(3, 9, 61)
+    fitted, error = model.fit_opamp(freq, known.gain(freq))
+    assert error < 1e-3
+    assert fitted.dc_gain == pytest.approx(800.0, rel=1e-3)
+    assert fitted.gbw_hz == pytest.approx(80e6, rel=1e-2)
+    assert fitted.second_pole_hz == pytest.approx(60e6, rel=1e-2)
+
+
+def test_opamp_fit_refuses_an_inverted_gain():
+    freq = np.logspace(3, 9, 61)
+    with pytest.raises(model.ModelError):
+        model.fit_opamp(freq, -single_pole(100e6, 800.0).gain(freq))
+
+
+def test_bandwidth_errors_in_both_orders():
+    assert model.bandwidth_errors_pct([11.0, 10.0], [10.0, 11.0]) == pytest.approx([10.0, -100 / 11])
+    assert model.bandwidth_errors_pct([10.0, 11.0], [11.0, 10.0]) == pytest.approx([-100 / 11, 10.0])
+    with pytest.raises(model.ModelError):
+        model.bandwidth_errors_pct([10.0], [10.0, 11.0])
+
+
+def test_hd3_of_known_cubic():
+    print("HD3 of out = x - 0.1 x^3 at 1 V peak out")
+    x = np.linspace(0, 2, 41)
+    y = x - 0.1 * x ** 3
+    # solve the input amplitude of the fitted polynomial's first harmonic: the figure is taken at
+    # the linear estimate of the peak input, 1 V here
+    expected = 20 * math.log10(0.025 / (1 - 0.075))
+    assert model.hd3_dc_dbc(x, y, 1.0) == pytest.approx(expected, abs=0.05)
+
+
+def test_hd3_needs_a_rising_transfer():
+    x = np.linspace(0, 1, 11)
+    with pytest.raises(model.ModelError):
+        model.hd3_dc_dbc(x, -x, 0.5)
+    with pytest.raises(model.ModelError):
+        model.hd3_dc_dbc(x[::-1], x, 0.5)
+
+
+def test_json_round_trip():
+    corner = cascade(plain_stage(), plain_stage())
+    corner.hd3_transfer = {14: ((0.0, 0.1, 0.2, 0.3), (0.0, 0.1, 0.2, 0.3))}
+    again = model.from_json(model.to_json(corner))
+    assert model.bandwidth_hz(again, 4) == pytest.approx(model.bandwidth_hz(corner, 4))
+    with pytest.raises(model.ModelError):
+        model.from_json({"corner": "tt"})
+
+
+# reading ngspice output
+
+def test_noise_groups_from_printed_band():
+    print("gate-referred noise groups of a printed band")
+    own, sinks = model.gate_noise(model.printed_values(CASES / "model_noise_band.txt"), 1)
+    assert sinks == pytest.approx(5e-6 / math.sqrt(model.NOISE_BAND_HZ), rel=1e-9)
+    assert own == pytest.approx(1e-6 / math.sqrt(model.NOISE_BAND_HZ), rel=1e-9)
+
+
+def test_printed_values_garbled_or_missing_fail(tmp_path):
+    garbled = tmp_path / "band.txt"
+    garbled.write_text("inoise_total = 1e-9\nsimulation interrupted\n")
+    with pytest.raises(model.ModelError):
+        model.printed_values(garbled)
+    with pytest.raises(model.ModelError):
+        model.printed_values(tmp_path / "absent.txt")
+    empty = tmp_path / "empty.txt"
+    empty.write_text("\n")
+    with pytest.raises(model.ModelError):
+        model.printed_values(empty)
+
+
+def test_sink_currents_from_log(tmp_path):
+    log = tmp_path / "model_noise.log"
+    log.write_text("Note: x\nmodel_sink_current_1 = 0.000222987\nmodel_sink_current_2 = 0.000144682\n")
+    assert model.sink_currents(log) == {1: pytest.approx(222.987e-6), 2: pytest.approx(144.682e-6)}
+    log.write_text("model_sink_current_1 = 0.000222987\n")
+    with pytest.raises(model.ModelError):
+        model.sink_currents(log)
+    log.write_text("model_sink_current_1 = nan?\nmodel_sink_current_2 = 1e-4\n")
+    with pytest.raises(model.ModelError):
+        model.sink_currents(log)
+
+
+def test_dc_transfer_raw_known_answer(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    print("simulating model_dc_transfer.sp")
+    shutil.copy(CASES / "model_dc_transfer.sp", tmp_path)
+    subprocess.run(["ngspice", "-b", "model_dc_transfer.sp"], cwd=tmp_path, check=True, capture_output=True)
+    sweep, output = model.read_transfer(tmp_path / "model_dc_g14.raw")
+    assert sweep[-1] == pytest.approx(0.1)
+    assert model.odd_fit(sweep, output) == pytest.approx((1 / 3, 0.0, 0.0), abs=1e-9)
+
+
+def test_garbled_or_missing_raw_fails(tmp_path):
+    with pytest.raises(model.ModelError):
+        model.read_transfer(CASES / "garbled.raw")
+    with pytest.raises(model.ModelError):
+        model.read_run(CASES / "garbled.raw")
+    with pytest.raises(model.ModelError):
+        model.simulated_bandwidths(tmp_path)
+
+
+def test_bench_finds_failed_runs():
+    bench = load_bench()
+    assert bench.failure("Note: ok\nbinary raw file \"a.raw\"\n") is None
+    assert bench.failure("Error: no such vector v(x)\n")
+    assert bench.failure("Warning: ac operating point failed\n")
+    assert bench.failure("doAnalyses: TRAN:  Timestep too small\n")
+
+
+def test_bench_run_fails_on_ngspice_error(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not installed")
+    bench = load_bench()
+    deck = "broken deck\nr1 a 0 1k\n.control\nset num_threads=1\nop\nwrite broken.raw v(nonexistent)\n.endc\n.end\n"
+    failed = bench.run_all(tmp_path, [("broken", deck)])
+    assert failed and "broken.sp" in failed[0]
+
+
+def test_bench_code_lines_follow_the_decode():
+    bench = load_bench()
+    lines = bench.code_lines(13, 1.2, pins=True, copies=True)
+    assert "alter vcode0 dc = 1.2" in lines and "alter vcode1 dc = 0" in lines and "alter vcode3 dc = 1.2" in lines
+    # code 13: c = 4 turns every coarse group off, f = 1 keeps tf0 on and tf1 off
+    assert [line for line in lines if "vntc" in line] == [f"alter vntc{group} dc = 0" for group in range(4)]
+    assert "alter vntf0 dc = 1.2" in lines and "alter vntf1 dc = 0" in lines
