@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings clean
+.PHONY: all tables ctrl layout extracted pictures demo plot test pytest signoff pending crossings records clean
 
 all: tables ctrl layout extracted
 
@@ -113,6 +113,18 @@ build/crossings/%.log: ctrl extracted
 		$(SIGNOFF) sim crossings/atrpga_crossings.toml $$bench --corner $$corner --out build/crossings/$* \
 			> $@.part 2>&1; \
 		echo "exit $$?" >> $@.part; mv $@.part $@
+
+# model records, outside CI: the model bench at every corner, one corner at a time, then HD3 against
+# level, noise spectra and step-error draws from each corner's block-run parameters
+records: ctrl extracted
+	@mkdir -p build/records
+	@status=0; for corner in $(CORNERS); do \
+		echo "signoff sim model at $$corner"; \
+		$(SIGNOFF) sim signoff/atrpga.toml model --corner $$corner --out build/records/$$corner \
+			> build/records/model_$$corner.log 2>&1 || status=1; \
+		grep -E "^row|exited" build/records/model_$$corner.log; \
+	done; \
+	$(PYTHON) -m atrpga.records --runs build/records --out build/records || status=1; exit $$status
 
 clean:
 	rm -rf build

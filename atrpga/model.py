@@ -336,9 +336,9 @@ def odd_fit(input_v, output_v):
     return tuple(float(value) for value in solution)
 
 
-def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.2):
+def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.2, fit_peak_v=None):
     """HD3 of a sine of the given output peak through a DC transfer (input from 0 up), by an odd
-    polynomial fitted over the inputs that the sine reaches, with a margin."""
+    polynomial fitted over the inputs that a sine of fit_peak_v (default: the same) reaches, with a margin."""
     input_v = np.asarray(input_v, dtype=float)
     output_v = np.asarray(output_v, dtype=float)
     if len(input_v) < 4 or np.any(np.diff(input_v) <= 0) or input_v[0] != 0:
@@ -347,24 +347,24 @@ def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.2):
     slope = rise[1] / input_v[1]
     if not np.isfinite(slope) or slope <= 0:
         raise ModelError("the DC transfer does not rise from zero")
-    peak_input = output_peak_v / slope
-    used = input_v <= reach * peak_input
-    if used.sum() < 4 or peak_input > input_v[-1]:
+    fit_input = max(output_peak_v, fit_peak_v or 0.0) / slope
+    used = input_v <= reach * fit_input
+    if used.sum() < 4 or fit_input > input_v[-1]:
         raise ModelError(f"the DC transfer does not reach {output_peak_v} V out in four points or more")
     linear, cubic, fifth = odd_fit(input_v[used], output_v[used])
-    amplitude = peak_input
+    amplitude = output_peak_v / slope
     fundamental = linear * amplitude + 0.75 * cubic * amplitude ** 3 + 0.625 * fifth * amplitude ** 5
     third = 0.25 * cubic * amplitude ** 3 + 0.3125 * fifth * amplitude ** 5
     return 20 * math.log10(max(abs(third), 1e-30) / abs(fundamental))
 
 
-def hd3_dbc(corner, code, output_vppd=HD3_OUTPUT_VPPD, tone_hz=HD3_TONE_HZ):
+def hd3_dbc(corner, code, output_vppd=HD3_OUTPUT_VPPD, tone_hz=HD3_TONE_HZ, fit_vppd=None):
     """HD3 at a tone: the DC transfer's distortion, less loop gain at 3f than at DC in the
     fine stage, whose output stage makes it."""
     if code not in corner.hd3_transfer:
         raise ModelError(f"no DC transfer at code {code}")
     input_v, output_v = corner.hd3_transfer[code]
-    dc = hd3_dc_dbc(input_v, output_v, output_vppd / 2)
+    dc = hd3_dc_dbc(input_v, output_v, output_vppd / 2, fit_peak_v=(fit_vppd or output_vppd) / 2)
     second = corner.stages(code)[1]
     loop = second.loop_gain(np.array([1e3, 3 * tone_hz]))
     return dc + 20 * math.log10(abs(1 + loop[0]) / abs(1 + loop[1]))
@@ -395,6 +395,7 @@ def rational_fit(freq_hz, response, zeros, poles, iterations=30):
 
 FIT_ORDERS = ((3, 4), (4, 5), (5, 6))
 FIT_TOLERANCE = 0.02
+FAR_ROOT = 20
 
 
 def fit_opamp(freq_hz, gain):
@@ -409,11 +410,20 @@ def fit_opamp(freq_hz, gain):
         raise ModelError(f"the op-amp's gain at {freq_hz[0]:.3g} Hz is {gain[0]:.3g}, not a large positive value")
     tried = []
     for zeros, poles in FIT_ORDERS:
-        dc_gain, pole_roots, zero_roots, error = rational_fit(freq_hz[keep], gain[keep], zeros, poles)
-        stable = all(pole.real < 0 for pole in pole_roots)
-        tried.append(f"{zeros}/{poles}: {100 * error:.1f} %{'' if stable else ', unstable'}")
-        if error <= FIT_TOLERANCE and stable:
-            return OpAmp(dc_gain=dc_gain, poles_hz=pole_roots, zeros_hz=zero_roots), error
+        dc_gain, pole_roots, zero_roots, _ = rational_fit(freq_hz[keep], gain[keep], zeros, poles)
+
+        # A root far above the band (FAR_ROOT times its top) can be a spare of the fit's order and
+        # land in the right half-plane; the fit is tried whole, then without such roots.
+        whole = OpAmp(dc_gain=dc_gain, poles_hz=pole_roots, zeros_hz=zero_roots)
+        pruned = OpAmp(dc_gain=dc_gain,
+                       poles_hz=tuple(root for root in pole_roots if abs(root) < FAR_ROOT * FIT_TOP_HZ),
+                       zeros_hz=tuple(root for root in zero_roots if abs(root) < FAR_ROOT * FIT_TOP_HZ))
+        for opamp in (whole, pruned):
+            error = float(np.max(np.abs(opamp.gain(freq_hz[keep]) / gain[keep] - 1)))
+            stable = all(pole.real < 0 for pole in opamp.poles_hz)
+            tried.append(f"{zeros}/{poles}: {100 * error:.1f} %{'' if stable else ', unstable'}")
+            if error <= FIT_TOLERANCE and stable:
+                return opamp, error
     raise ModelError("no op-amp fit within tolerance (" + "; ".join(tried) + ")")
 
 
@@ -657,7 +667,7 @@ def report(corner, simulated_hz):
     offsets = offset_contributors(corner)
     figures += [(f"offset_{name}_mv", value * 1e3) for name, value in sorted(offsets.items())]
     figures += [("offset_sigma_mv", math.sqrt(sum(value ** 2 for value in offsets.values())) * 1e3)]
-    figures += [(f"hd3_dbc_c{code:02d}", hd3_dbc(corner, code)) for code in HD3_CODES]
+    figures += [("hd3_dbc_c14", hd3_dbc(corner, 14))]
     return figures
 
 
