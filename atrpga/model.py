@@ -336,7 +336,7 @@ def odd_fit(input_v, output_v):
     return tuple(float(value) for value in solution)
 
 
-def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.2, fit_peak_v=None):
+def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.45, fit_peak_v=None):
     """HD3 of a sine of the given output peak through a DC transfer (input from 0 up), by an odd
     polynomial fitted over the inputs that a sine of fit_peak_v (default: the same) reaches, with a margin."""
     input_v = np.asarray(input_v, dtype=float)

@@ -24,9 +24,11 @@ LOW_VDD = ROOT / "benches" / "op_low_vdd.spi"
 BW_PARTS = [(0, 8), (8, 15)]
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "4"))
 BLOCK_SWEEP = "dec 10 1k 1g"
-# input sweep of each side for the DC transfer; the differential input is twice the sweep
-HD3_SWEEPS = {14: 0.02, 0: 0.5}
-HD3_POINTS = 8
+# input sweep of each side for the DC transfer, to 1.1 to 1.4 times the input of 0.4 Vppd out, in three
+# steps: every DC point costs a gmin stepping, and three fit the odd polynomial. The differential
+# input is twice the sweep.
+HD3_SWEEPS = {14: 0.02, 0: 0.48}
+HD3_POINTS = 3
 NOISE_BAND = "lin 5 0.99meg 1.01meg 1"
 
 
@@ -99,7 +101,8 @@ def stage_deck(header, netlist, vdd, stage):
         control += [f"alter vg{stage}p acmag = 0", f"alter vg{stage}n acmag = 0", "save v(outp) v(outn)"]
         for code, top in model_sweeps():
             control += code_lines(code, vdd)
-            control += [f"dc vinp 0 {top} {top / HD3_POINTS:.6g}", f"write model_dc_g{code}.raw v(outp) v(outn)",
+            step = top / HD3_POINTS
+            control += [f"dc vinp 0 {top + step / 2:.6g} {step:.6g}", f"write model_dc_g{code}.raw v(outp) v(outn)",
                         "destroy all"]
     return ip_deck(f"op-amp {stage} runs", header, netlist, control)
 
