@@ -325,13 +325,14 @@ def offset_contributors(corner, code=NOISE_CODE):
     return contributors
 
 
-def odd_fit(input_v, output_v):
-    """Coefficients a1, a3, a5 of output = a1 x + a3 x^3 + a5 x^5, output taken from its value at x = 0."""
+def odd_fit(input_v, output_v, order=5):
+    """Coefficients a1, a3 (and a5) of output = a1 x + a3 x^3 (+ a5 x^5), output taken from its value at x = 0."""
     input_v = np.asarray(input_v, dtype=float)
     output_v = np.asarray(output_v, dtype=float)
-    if len(input_v) < 4 or len(input_v) != len(output_v) or not np.all(np.isfinite(output_v)):
-        raise ModelError("a DC transfer needs at least four finite points")
-    columns = np.column_stack([input_v, input_v ** 3, input_v ** 5])
+    powers = range(1, order + 1, 2)
+    if len(input_v) < len(powers) + 1 or len(input_v) != len(output_v) or not np.all(np.isfinite(output_v)):
+        raise ModelError("a DC transfer needs a point at zero and one for each coefficient, all finite")
+    columns = np.column_stack([input_v ** power for power in powers])
     solution, *_ = np.linalg.lstsq(columns, output_v - output_v[0], rcond=None)
     return tuple(float(value) for value in solution)
 
@@ -348,10 +349,17 @@ def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.45, fit_peak_v=None):
     if not np.isfinite(slope) or slope <= 0:
         raise ModelError("the DC transfer does not rise from zero")
     fit_input = max(output_peak_v, fit_peak_v or 0.0) / slope
-    used = input_v <= reach * fit_input
-    if used.sum() < 4 or fit_input > input_v[-1]:
-        raise ModelError(f"the DC transfer does not reach {output_peak_v} V out in four points or more")
-    linear, cubic, fifth = odd_fit(input_v[used], output_v[used])
+    covering = np.nonzero(input_v >= fit_input)[0]
+    if len(covering) == 0 or input_v[covering[0]] > reach * fit_input:
+        raise ModelError(f"the DC transfer has no point between 1 and {reach} times the input of {output_peak_v} V out")
+    used = slice(0, covering[0] + 1)
+    if covering[0] < 2:
+        raise ModelError(f"the DC transfer has fewer than two points up to {output_peak_v} V out")
+    if covering[0] >= 3:
+        linear, cubic, fifth = odd_fit(input_v[used], output_v[used])
+    else:
+        linear, cubic = odd_fit(input_v[used], output_v[used], order=3)
+        fifth = 0.0
     amplitude = output_peak_v / slope
     fundamental = linear * amplitude + 0.75 * cubic * amplitude ** 3 + 0.625 * fifth * amplitude ** 5
     third = 0.25 * cubic * amplitude ** 3 + 0.3125 * fifth * amplitude ** 5
@@ -393,7 +401,7 @@ def rational_fit(freq_hz, response, zeros, poles, iterations=30):
             tuple(np.roots(numerator[::-1]) * scale), float(np.max(np.abs(fitted / response - 1))))
 
 
-FIT_ORDERS = ((3, 4), (4, 5), (5, 6))
+FIT_ORDERS = ((1, 2), (1, 3), (2, 3), (3, 4), (4, 5), (5, 6))
 FIT_TOLERANCE = 0.02
 FAR_ROOT = 20
 

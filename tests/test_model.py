@@ -114,14 +114,24 @@ def test_settling_of_single_pole_cascade():
 
 
 def test_opamp_fit_recovers_known_poles():
-    print("fit of a known loaded gain")
-    known = model.OpAmp(dc_gain=800.0, poles_hz=(-100e3, -60e6, -150e6, -400e6), zeros_hz=(-40e6, -90e6, 300e6))
+    print("fit of a known loaded gain: 800, poles at 0.1, 30 and 150 MHz")
+    known = model.OpAmp(dc_gain=800.0, poles_hz=(-100e3, -30e6, -150e6), zeros_hz=())
     freq = np.logspace(3, 9, 61)
     fitted, error = model.fit_opamp(freq, known.gain(freq))
     assert error < 1e-3
     assert fitted.dc_gain == pytest.approx(800.0, rel=1e-3)
     assert fitted.gbw_hz == pytest.approx(80e6, rel=1e-2)
-    assert fitted.second_pole_hz == pytest.approx(60e6, rel=1e-2)
+    assert fitted.second_pole_hz == pytest.approx(30e6, rel=1e-2)
+
+
+def test_opamp_fit_within_tolerance_of_a_richer_gain():
+    print("fit of a gain with more roots than the lowest order that holds it")
+    known = model.OpAmp(dc_gain=800.0, poles_hz=(-100e3, -60e6, -150e6, -400e6), zeros_hz=(-40e6, -90e6, 300e6))
+    freq = np.logspace(3, 9, 61)
+    fitted, error = model.fit_opamp(freq, known.gain(freq))
+    keep = freq <= model.FIT_TOP_HZ
+    assert np.max(np.abs(fitted.gain(freq[keep]) / known.gain(freq[keep]) - 1)) <= model.FIT_TOLERANCE
+    assert fitted.gbw_hz == pytest.approx(80e6, rel=1e-2)
 
 
 def test_opamp_fit_refuses_an_inverted_gain():
@@ -242,3 +252,54 @@ def test_bench_code_lines_follow_the_decode():
     # code 13: c = 4 turns every coarse group off, f = 1 keeps tf0 on and tf1 off
     assert [line for line in lines if "vntc" in line] == [f"alter vntc{group} dc = 0" for group in range(4)]
     assert "alter vntf0 dc = 1.2" in lines and "alter vntf1 dc = 0" in lines
+
+
+# records
+
+def network_corner():
+    """Coarse totals from base 1 mS and groups 1, 2, 4, 8 mS feedback, each shunt four times its group."""
+    from atrpga import records  # noqa: F401
+    corner = cascade(plain_stage(), plain_stage())
+    groups = [1e-3, 2e-3, 4e-3, 8e-3]
+    corner.coarse = {}
+    for coarse in range(5):
+        on = model.coarse_groups_on(coarse)
+        feedback = 1e-3 + sum(value for value, state in zip(groups, on) if state)
+        shunt = sum(4 * value for value, state in zip(groups, on) if state)
+        corner.coarse[coarse] = plain_stage(input_ohm=model.SOURCE_OHM + 200, feedback_ohm=1 / feedback,
+                                            shunt_siemens=shunt)
+    fine_groups = [0.5e-3, 0.25e-3]
+    corner.fine = {}
+    for fine in range(3):
+        on = model.fine_groups_on(fine)
+        feedback = 0.2e-3 + sum(value for value, state in zip(fine_groups, on) if state)
+        corner.fine[fine] = plain_stage(input_ohm=4e3, feedback_ohm=1 / feedback, shunt_siemens=0.0)
+    return corner, groups
+
+
+def test_group_conductances_from_code_totals():
+    from atrpga import records
+    corner, groups = network_corner()
+    base, feedback, shunt = records.group_conductances(corner.coarse, model.coarse_groups_on, 4)
+    assert base[0] == pytest.approx(1e-3)
+    assert feedback == pytest.approx(groups)
+    assert shunt == pytest.approx([4 * value for value in groups])
+
+
+def test_step_error_draws_repeat_with_the_seed():
+    from atrpga import records
+    corner, _ = network_corner()
+    first = records.step_error_draws(corner, draws=5, seed=3)
+    again = records.step_error_draws(corner, draws=5, seed=3)
+    assert np.array_equal(first, again)
+    assert np.all(first > 0)
+
+
+def test_far_spare_pole_is_dropped():
+    print("fit of a gain with a far right-half-plane spare")
+    known = model.OpAmp(dc_gain=500.0, poles_hz=(-200e3, -80e6, -300e6), zeros_hz=(-50e6,))
+    freq = np.logspace(3, 9, 61)
+    fitted, error = model.fit_opamp(freq, known.gain(freq))
+    assert error < model.FIT_TOLERANCE
+    assert all(pole.real < 0 for pole in fitted.poles_hz)
+    assert fitted.gbw_hz == pytest.approx(100e6, rel=0.02)
