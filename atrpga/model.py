@@ -337,9 +337,9 @@ def odd_fit(input_v, output_v, order=5):
     return tuple(float(value) for value in solution)
 
 
-def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.45, fit_peak_v=None):
+def hd3_dc_dbc(input_v, output_v, output_peak_v, fit_peak_v=None):
     """HD3 of a sine of the given output peak through a DC transfer (input from 0 up), by an odd
-    polynomial fitted over the inputs that a sine of fit_peak_v (default: the same) reaches, with a margin."""
+    polynomial fitted up to the first point at or above the input of fit_peak_v (default: the same)."""
     input_v = np.asarray(input_v, dtype=float)
     output_v = np.asarray(output_v, dtype=float)
     if len(input_v) < 4 or np.any(np.diff(input_v) <= 0) or input_v[0] != 0:
@@ -350,8 +350,8 @@ def hd3_dc_dbc(input_v, output_v, output_peak_v, reach=1.45, fit_peak_v=None):
         raise ModelError("the DC transfer does not rise from zero")
     fit_input = max(output_peak_v, fit_peak_v or 0.0) / slope
     covering = np.nonzero(input_v >= fit_input)[0]
-    if len(covering) == 0 or input_v[covering[0]] > reach * fit_input:
-        raise ModelError(f"the DC transfer has no point between 1 and {reach} times the input of {output_peak_v} V out")
+    if len(covering) == 0:
+        raise ModelError(f"the DC transfer does not reach the input of {output_peak_v} V out")
     used = slice(0, covering[0] + 1)
     if covering[0] < 2:
         raise ModelError(f"the DC transfer has fewer than two points up to {output_peak_v} V out")

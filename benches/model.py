@@ -24,10 +24,10 @@ LOW_VDD = ROOT / "benches" / "op_low_vdd.spi"
 BW_PARTS = [(0, 8), (8, 15)]
 PROCESSES = int(os.environ.get("MODEL_PROCESSES", "4"))
 BLOCK_SWEEP = "dec 10 1k 1g"
-# input sweep of each side for the DC transfer, to 1.1 to 1.4 times the input of 0.4 Vppd out, in three
-# steps: every DC point costs a gmin stepping, and three fit the odd polynomial. The differential
-# input is twice the sweep.
-HD3_SWEEPS = {14: 0.02, 0: 0.48}
+# input sweep of each side for the DC transfer, beyond the input of 0.4 Vppd out at every corner, in
+# three steps: every DC point costs a gmin stepping, and three fit the odd polynomial. The
+# differential input is twice the sweep.
+HD3_SWEEPS = {14: 0.021, 0: 0.55}
 HD3_POINTS = 3
 NOISE_BAND = "lin 5 0.99meg 1.01meg 1"
 
