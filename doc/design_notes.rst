@@ -1189,3 +1189,100 @@ The pm bench's operating points remain the largest cost (about two fifths of the
 simulation time, estimated from the times of the run folders); one operating point a code for
 all its loops, through ngspice's S-parameter analysis with ports at each probe, would cut most
 of it, and is not built.
+
+Model of the bandwidth
+----------------------
+
+The model (atrpga/model.py) computes each stage as an inverting amplifier whose X node holds
+every conductance and capacitance that the block runs find there: Rin (with the 2.5 kOhm source
+in stage 1), the feedback resistor with Cfb, the shunt groups, the sinks' output conductance, and
+CX (pair gates, sinks and the network's own capacitance). Its closed-loop gain is
+-A Gin / (Ytot + A Yfb), and the cascade's -3 dB bandwidth is found numerically on a grid from
+100 kHz, as the bw bench finds it. A is each op-amp's gain at its real load, taken by voltage
+injection between its gates and X with every loop closed (so the operating point is the one of
+the bw bench), and fitted with the lowest-order rational function that holds within 2 % up to
+200 MHz. The model bench (benches/model.py) runs those block runs at the corner, the network
+copies on ideal bias, a noise run and a DC transfer, and the bw deck's .ac at every code beside
+them, in four ngspice processes.
+
+These attempts failed first, on `signoff sim signoff/atrpga.toml model --corner tt`:
+
+* A 0 V probe in each X sink's drain, beside the 0 V gate sources, made dynamic gmin stepping
+  fail at every operating point (about 7 s an AC run against 3.6 s). The sink probes are 1 Ohm
+  resistors now, whose voltage is the sink's current.
+* OTA_c's and OTA_f's gain fitted with three poles and one zero: bw_err_pct 28.5 %, the model
+  20 to 28 % fast at every code. The fit was 15 to 20 % off near the loop crossing. The same
+  equations with the simulated gain in place of the fit gave -2 to -5 %, so the fit was
+  replaced by the rational fit above (bw_err_pct 4.5 %).
+* On the planted-fault copy (OTA_f's Miller capacitors slipped) every fit order left a spare
+  pole in the right half-plane above 2 GHz. The fit now also tries itself without roots beyond
+  4 GHz, and must still hold within 2 %.
+* A DC sweep point costs a whole gmin stepping (the AC benches' noopiter option), so two
+  16-point transfers took about 35 s of the bench. Three steps a code fit the odd polynomial.
+* At ss_cold, where the gain at +16 dB is highest, the DC transfer's last point fell short of the
+  fit range and the bench exited without a figure. The fit now runs up to the first point past
+  the input of 0.4 Vppd out.
+
+The model reads 2 to 8 % low at every code and corner (table below). The cause is not isolated.
+With the simulated op-amp gain in place of the fit it still reads 2.5 to 5 % low at tt, so it
+lies in the X-node equation or in the gain taken with X moving (injection at the gates), not in
+the fit.
+
+Model against the transistors, from `signoff sim signoff/atrpga.toml model --corner X --out
+build/records/X` (make records), drawn stage extracted:
+
+=========  ===========  =========  =======  ==============  ========  ======  =========
+corner     bw_err_pct   at code    beta     beta pole, MHz  sink ro   CX1     Cfb1
+                                   c = 4    c = 4           kOhm      pF      fF
+=========  ===========  =========  =======  ==============  ========  ======  =========
+tt         4.5          6          0.133    24.1            4.75      4.29    162
+ss_cold    5.9          10         0.123    22.7            5.32      4.31    184
+ss_hot     7.9          6          0.102    23.6            3.35      4.85    184
+ff_cold    4.5          6          0.163    25.9            5.93      3.86    142
+ff_hot     3.9          6          0.138    25.8            3.80      4.43    142
+=========  ===========  =========  =======  ==============  ========  ======  =========
+
+At ss_hot, code 6, the model gives 11.66 MHz and the transistors 12.66 MHz; at code 12, the
+lowest, 9.92 and 10.35 MHz. The beta pole at c = 4 lies at 23 to 26 MHz at every corner, as
+the design review read it, and CX1 is 3.9 to 4.9 pF with the network's own capacitance, above
+the 2.8 pF counted earlier.
+
+The bench at tt took 33.1 s of wall time and 71.8 s of CPU time (user and system, /usr/bin/time),
+against 33.9 s and 34.5 s for `signoff sim signoff/atrpga.toml bw --corner tt`.
+
+Model records
+-------------
+
+`make records` runs the model bench at every corner and then atrpga/records.py, which writes
+build/records/hd3_levels.csv, noise_spectra.csv (10 kHz to 100 MHz, every code),
+step_error_draws.csv and summary.txt. Every figure below is the model's, with parameters from
+the block runs of `signoff sim signoff/atrpga.toml model --corner X`.
+
+=========  ==========  ===========  ============================  ==================
+corner     noise       HD3, c14     step error, 1000 draws (dB)   settling, c14
+           nV/rtHz     0.4 Vppd     nominal, mean + 3 sigma, max  1 %, linear, ns
+=========  ==========  ===========  ============================  ==================
+tt         33.9        -44.4        0.040, 0.075, 0.083           56
+ss_cold    30.8        -41.4        0.036, 0.070, 0.079           68
+ss_hot     34.8        -36.0        0.079, 0.116, 0.122           68
+ff_cold    34.2        -49.9        0.039, 0.074, 0.081           38
+ff_hot     38.7        -39.0        0.052, 0.090, 0.107           56
+=========  ==========  ===========  ============================  ==================
+
+The noise agrees with the noise bench's figures (33.9 nV/rtHz at tt, 38.8 at ff_hot) because
+the sinks' and op-amps' densities come from a .noise block run at code 14, 1 MHz; the op-amps
+are taken as white, so the spectra below about 1 MHz omit their flicker noise. The step-error
+draws vary every resistor path of both networks with the ratio sigma of the error budget
+(0.05 dB at 3 sigma); the current arrays' mismatch moves offsets and not the gain, so it does not
+enter them, and the finite loop gain comes from the block runs. No draw reached 0.25 dB.
+
+Two figures of the records fail as model figures:
+
+* HD3 at code 14 is 10 to 14 dB worse than the hd3 bench (-36.0 against -50.3 dBc at ss_hot).
+  The model takes the closed-loop DC transfer and scales it by the fine stage's loop gain at DC
+  and at 3 MHz; the transient at 1 MHz does not bear that out. The cause is not isolated.
+* HD3 at code 0 comes out at -11 to +1 dBc at 0.2 to 0.4 Vppd at most corners, and nothing
+  comparable was simulated. OTA_c's class-AB output holds its nMOS at its quiescent current
+  below the 0.7 MHz corner of its gate coupling, so a DC transfer at code 0 (0.8 V of input for
+  0.2 V out) runs it out of current, which a 1 MHz tone would not. The DC transfer does not
+  represent code 0.
