@@ -1223,10 +1223,15 @@ These attempts failed first, on `signoff sim signoff/atrpga.toml model --corner 
   fit range and the bench exited without a figure. The fit now runs up to the first point past
   the input of 0.4 Vppd out.
 
-The model reads 2 to 8 % low at every code and corner (table below). The cause is not isolated.
-With the simulated op-amp gain in place of the fit it still reads 2.5 to 5 % low at tt, so it
-lies in the X-node equation or in the gain taken with X moving (injection at the gates), not in
-the fit.
+The model reads 2 to 8 % low at every code and corner (table below). The cause is the load that
+the op-amp sees in its injection run. There X follows the output (X = beta vo), so the feedback
+network draws (vo - vx) Yfb from the output, while in the closed loop X is a virtual ground and
+the network draws vo Yfb. A deck made from the bench's stage-1 deck at tt, code 6, with the input
+driven instead of the gates, gave each op-amp's gain in the closed loop (-vo / vx): 3 to 6 %
+lower than the injected gain up to 20 MHz, with less phase lag in OTA_f. With those gains the
+same equations give 21.49 MHz against the transistors' 21.42 MHz (the injected gains give
+20.57 MHz). Separating the op-amp's output impedance from its gain would take a second injection
+(a current at the output) at every code, 8 more AC runs a corner, which is not built.
 
 Model against the transistors, from `signoff sim signoff/atrpga.toml model --corner X --out
 build/records/X` (make records), drawn stage extracted:
