@@ -1228,7 +1228,8 @@ the op-amp sees in its injection run. There X follows the output (X = beta vo), 
 network draws (vo - vx) Yfb from the output, while in the closed loop X is a virtual ground and
 the network draws vo Yfb. A deck made from the bench's stage-1 deck at tt, code 6, with the input
 driven instead of the gates, gave each op-amp's gain in the closed loop (-vo / vx): 3 to 6 %
-lower than the injected gain up to 20 MHz, with less phase lag in OTA_f. With those gains the
+lower than the injected gain at 1 to 20 MHz, and for OTA_f 2 to 14 % higher with 6 to 8 degrees
+more lag at 30 to 50 MHz. With those gains the
 same equations give 21.49 MHz against the transistors' 21.42 MHz (the injected gains give
 20.57 MHz). Separating the op-amp's output impedance from its gain would take a second injection
 (a current at the output) at every code, 8 more AC runs a corner, which is not built.
