@@ -45,6 +45,15 @@ def group_conductances(stages, codes_on, groups):
     return base, groups_fb, groups_x
 
 
+def ideal_amplifiers(corner, factor=1e4):
+    """A copy of the corner whose op-amps have factor times their loaded gain."""
+    copy = model.from_json(model.to_json(corner))
+    for stages in (copy.coarse, copy.fine):
+        for stage in stages.values():
+            stage.amplifier.dc_gain *= factor
+    return copy
+
+
 def drawn_corner(corner, generator):
     """A copy of the corner with every resistor path of both networks drawn with its ratio sigma."""
     drawn = model.from_json(model.to_json(corner))
@@ -130,6 +139,14 @@ def main(argv=None):
                        f"mean {worst.mean():.4f}, sigma {worst.std():.4f}, mean + 3 sigma "
                        f"{worst.mean() + 3 * worst.std():.4f}, largest {worst.max():.4f} dB, "
                        f"{np.sum(worst > 0.25)} draws above 0.25 dB")
+
+        # split the nominal step error: finite loop gain against the networks alone
+        without_loop = ideal_amplifiers(corner)
+        networks = abs(measure.worst(measure.step_errors_db([model.gain_db(without_loop, code)
+                                                              for code in model.CODES])))
+        summary.append(f"  step error budget: resistor mismatch (mean + 3 sigma less nominal) "
+                       f"{worst.mean() + 3 * worst.std() - nominal:.4f} dB, networks with ideal op-amps "
+                       f"(ratios and switches) {networks:.4f} dB, finite loop gain {nominal - networks:.4f} dB")
 
     write_csv(out / "hd3_levels.csv", ["corner", "code", "output_vppd", "hd3_dbc", "failure"], hd3_rows)
     write_csv(out / "noise_spectra.csv", ["corner", "freq_hz"] + [f"code_{code}_nv" for code in model.CODES],
