@@ -44,8 +44,8 @@ def read_pending(path):
 def corner_of(where):
     """The corner of a values.csv entry such as tt, ss_hot or tt_vdd_1.08."""
     for corner in sorted(CORNERS, key=len, reverse=True):
-        if where == corner or where.startswith(corner + "_") or where.startswith(corner + " "):
-            return corner, where[len(corner):].strip("_ ")
+        if where == corner or any(where.startswith(corner + mark) for mark in ("_", " ", ",")):
+            return corner, where[len(corner):].strip("_, ")
     raise DatasheetError(f"no corner in '{where}'")
 
 

@@ -51,8 +51,8 @@ Block diagram
      - gain decode and make-before-break select drivers in kit standard cells
      - leakage only
 
-The block currents are the idd bench's shares at tt, code 14 (sign-off run of the README's
-results).
+The block currents are the idd bench's shares at tt in the sign-off run of the corners-closed
+design, with the drawn core extracted; the circuits have not changed since.
 
 Pins
 ----
@@ -129,8 +129,79 @@ against extracted" compares the model with such a run.
 
 .. include:: datasheet_figures.rst
 
+The model's own figures (bandwidth per code, noise per contributor, offset, settling and the
+c = 4 beta pole at 23 to 26 MHz) are in the design notes, "Model of the bandwidth" and "Model
+records".
+
 Error budget
 ------------
+
+The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and the model
+(atrpga/model.py, with parameters from the block runs of the model bench at each corner,
+``make records``) splits it as follows:
+
+* Resistor mismatch. Each step is a ratio of poly resistors of one array. The records draw
+  every resistor path of both networks 1000 times (fixed seed) with the ratio sigma of the
+  budget, and the share is the mean plus 3 sigma of the worst step less the nominal figure.
+* Current mismatch. An SCR source's error current flows into the op-amp's output stage, not
+  into X, so it moves the gain only through the loop gain it changes. OTA_c's class-AB output
+  carries 9 unit currents (100 uA at tt), and at a loop gain of 60 a group current error of
+  2.1 % moves the step by 0.02 dB. The drawn bank's worst group error is the bank_group_error
+  row (signoff/atrpga_core.toml, extracted), so this share is that row's figure scaled by
+  0.02 dB / 2.1 %. This is an estimate from the extracted run and hand arithmetic, not a
+  model figure.
+* Finite loop gain. The nominal step error of the model less the step error that the same
+  networks give with op-amps of 10,000 times the loaded gain. The rest of the nominal figure
+  is the networks themselves (the 0.02 dB rounding of the coarse 6.02 dB steps and the switch
+  resistances).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 17 17 17 17 18
+
+   * - corner
+     - resistor mismatch (dB)
+     - current mismatch (dB)
+     - finite loop gain (dB)
+     - networks alone (dB)
+     - model, mean + 3 sigma (dB)
+   * - tt
+     - 0.035
+     - 0.002
+     - 0.021
+     - 0.019
+     - 0.075
+   * - ss_cold
+     - 0.034
+     - 0.002
+     - 0.023
+     - 0.013
+     - 0.070
+   * - ss_hot
+     - 0.037
+     - 0.001
+     - 0.068
+     - 0.011
+     - 0.116
+   * - ff_cold
+     - 0.035
+     - 0.002
+     - 0.016
+     - 0.023
+     - 0.074
+   * - ff_hot
+     - 0.038
+     - 0.003
+     - 0.031
+     - 0.021
+     - 0.090
+
+The shares are worst steps taken one cause at a time, so they do not add exactly to the last
+column, which draws the resistors with the model's loop gain in place. The model's figures
+come from the block runs of ``signoff sim signoff/atrpga.toml model --corner X`` (``make
+records``) on circuits equal to those of this datasheet's run. The transistors' own step error
+is the step_error row above (gain bench, extracted). The model's nominal figure reads 0.003 to
+0.018 dB below it at every corner (0.079 against 0.097 dB at ss_hot).
 
 Curves
 ------
@@ -160,3 +231,19 @@ Curves
 
 Open rows
 ---------
+
+These items are on the pending list (``signoff/pending``) and are not met:
+
+* noise. 38.8 nV/rtHz at ff_hot against 35 (33.9 at tt). Three recorded attempts did not reach
+  it (design notes, "Noise, attempt 3 of 3"), and the floor per contributor is not yet
+  tabulated from the model.
+* noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.6
+  at ff_hot against 8.
+* The corner crossing of fast devices at 70 C and 1.08 V with low passives, outside the
+  sign-off corners. Step error 0.393 dB against 0.25, from codes 0 to 2 (``make crossings``).
+* The model's HD3. It reads -36.0 dBc at ss_hot, code 14, against the hd3 bench's -50.3, and
+  gives no usable figure at code 0, so use the hd3 row, not the model, for distortion.
+
+Note that code 0 with a large output is not judged by any row yet. A full-scale output at the
+lowest codes asks more current of OTA_c's output stage at low frequency than its class-AB
+control gives there.

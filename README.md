@@ -22,85 +22,39 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 ## Results
 
-Every figure below comes from the `signoff run signoff/atrpga.toml` of a clean-clone `.ci/run`
-of commit c55dcfc (the circuits, benches and layouts of this revision; the commits after it
-change only documents, comments in the benches and the pending list). The circuits are
-simulated as schematics (kit transistors, resistors and capacitors, junction areas and estimated wire loads), with the
-control logic as the kit's cells at transistor level, and the two drawn cells, the coarse
-current bank (atrpga_bank_c) and the coarse op-amp (atrpga_ota_c), extracted from their layouts
-(capacitance only, Magic's netlist with parallel fingers merged). The tt column is the typical
-corner (1.2 V, 27 C); the worst column is taken over tt, ss_cold, ss_hot, ff_cold and ff_hot
-(settle rows at 1.08 V). The limits are the specification's; noise_stage2, settle_time_down,
-settle_cm_down, settle_pg, steer_lead and idd_off are the project's own rows. A pending row is
-not met at every corner yet, and `signoff/pending` gives its figure and cause.
+`doc/datasheet.rst` gives every row with its limit, its typical and worst-corner figure, the
+run that made it and whether it comes from the model, the extracted core or the logic's own
+benches, with the error budget and the main curves. Its figure tables are written by
+`atrpga/datasheet.py` from the sign-off values of the clean-clone `.ci/run` of commit 88e3ca3,
+which passed in 14 min 21 s wall and 95 CPU-minutes (user plus system) on this machine's 8
+cores, with the spec check at 696 s and the three planted faults of the IP at 116 s. In that run
+`signoff run signoff/atrpga.toml` ended SIGNOFF OPEN, every failure on the pending list, and
+`signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS (zero DRC errors in the KLayout and
+Magic decks for the drawn bank and OTA_c, an LVS match for both, the planted layout fault caught).
 
-| row | limit | tt | worst over the corners | bench | status |
-|---|---|---|---|---|---|
-| function_typical | at most 0.5 dB | 0.193 | 0.193 at tt | function | met |
-| function | at most 2 dB | 0.193 | 1.64 at ff_hot | function | met |
-| step_error | at most 0.25 dB | 0.0453 | 0.0967 at ss_hot | gain | met |
-| settle_time | at most 1 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | met |
-| settle_cm | at most 50 mV | 16.9 | 19.7 at ff_cold (1.08 V) | settle | met |
-| lv_yield | at least 0.95 | (ss_cold only) | 1 at ss_cold, mean of 40 samples | lvyield | met |
-| noise | at most 35 nV/rtHz | 33.9 | 38.8 at ff_hot | noise | pending |
-| supply_current | at most 3.2 mA | 3.19 | 3.19 at tt | idd | met |
-| bw_min | at least 10 MHz | 18.5 | 10.35 at ss_hot | bw | met |
-| bw_ratio | at most 1.35 | 1.23 | 1.30 at ff_hot | bw | met |
-| phase_margin | at least 55 deg | 61.7 | 58.2 at ff_cold | pm | met |
-| startup | at most 10 us | 3.41 | 5.69 at ss_cold | startup | met |
-| model_bw | at most 10 % | - | not measured | model | pending |
-| logic_bench | at most 0 | - | not measured | logic | pending |
-| logic_reset | at most 0 | - | not measured | logic | pending |
-| flow_violations | at most 0 | - | not measured | flow | pending |
-| flow_slack_slow | at least 0 ns | - | not measured | flow | pending |
-| flow_slack_fast | at least 0 ns | - | not measured | flow | pending |
-| noise_stage2 | at most 8 nV/rtHz | 12.6 | 15.6 at ff_hot | noise | pending |
-| settle_time_down | at most 1 us | 0.320 | 0.471 at ff_hot (1.08 V) | settle | met |
-| settle_cm_down | at most 50 mV | 24.3 | 32.8 at ss_cold (1.08 V) | settle | met |
-| settle_pg | at most 6.5 mV | 1.30 | 1.49 at ss_cold (1.08 V) | settle | met |
-| steer_lead | at least 0 ns | 3.65 | 1.71 at ff_hot (1.08 V) | settle | met |
-| idd_off | at most 5 uA | 0.043 | 0.48 at ff_hot | startup | met |
-| hd3 | at most -50 dBc | (slow corners only) | -50.3 at ss_hot | hd3 | stretch, met |
-| settle_time_fast | at most 0.2 us | 0.0768 | 0.103 at ss_hot (1.08 V) | settle | stretch, met |
-
-HD3 lost most of its margin (-93.8 dBc at ss_hot before) when the fine op-amp's output stage
-became a plain current sink, which the bandwidth and the code-change settling called for
-(doc/design_notes.rst, "Settling after the +16 to -12 dB change").
+Every binding row is met at every corner but noise (38.8 nV/rtHz at ff_hot against 35, 33.9
+at tt). The project's row noise_stage2 and one corner crossing are also open, and the model's
+HD3 does not agree with the transistors. `signoff/pending` gives each figure and its cause. The
+model's -3 dB bandwidth agrees with the transistors within 7.9 % at every code and corner
+(model_bw), the control logic passes its Icarus bench and reset test, and the stock OpenROAD
+flow routes it with no violation and positive slack at the slow and fast Liberty corners.
 
 ![Gain and -3 dB bandwidth of every code, tt, bank and OTA_c extracted](doc/gain_bw_tt.png)
-
-The plot is made by `make test` from the sign-off's bw run at tt, or by `make demo` from a run
-of its own (`atrpga/demo.py`).
-
-The drawn coarse core, checked alone by `signoff run signoff/atrpga_core.toml` (kind analog) on
-the same commit, ends in SIGNOFF PASS: zero DRC errors in the KLayout and Magic decks for both
-cells, an LVS match in netgen for both, and the planted layout fault caught by LVS. OTA_c's
-loop gain at its real load (the project's row, at least 60) is 66.1 at worst (ff_hot), and the
-bank's worst group-current error (the project's row, at most 1.0 %) is 0.27 % at worst
-(ff_hot).
 
 ![The drawn coarse current bank](doc/bank_c_layout.png)
 
 ![The drawn coarse op-amp, OTA_c](doc/ota_c_layout.png)
 
-The pictures are written by `make pictures` (`layout/plot_layout.py`).
-
-That `.ci/run` took 28 min 19 s on this machine's 8 cores (its spec check 1478 s, the planted
-fault's run 140 s), and a second clean-clone run, of ceac0a5 (documents only after c55dcfc),
-took 24 min 18 s there (spec check 1245 s): within the 30 minutes that CI aims at in both. The
-run of the commit before the last bench and build changes took 30 min 51 s there. Clean-clone
-runs of older commits took 26 to 31 minutes on other machines, and 37 min 16 s on this one, so
-the time varies from run to run and machine to machine, and the margin was 1.7 to 5.7 minutes
-in these two runs (doc/design_notes.rst, "Run time of the benches"). The two drawn cells are simulated from Magic's extraction with each transistor's
-parallel fingers merged (2,087 fingers as 156 devices), the control logic's kit cells with
-their parallel fingers merged, and the AC, noise, hd3 and lvyield benches find their operating
-points at 1.08 V by a short transient, where Newton and gmin stepping failed at some codes or
-took thousands of iterations (doc/design_notes.rst).
+The curves come from the sign-off's own runs at tt (`make plot`, copied into doc/ by `make
+datasheet-plots`), and the layout pictures from `make pictures` (`layout/plot_layout.py`).
+Clean-clone runs on this machine have taken from 14 to 37 minutes for nearly the same work,
+so judge a change's cost by its CPU time as well (doc/design_notes.rst, "Run time of the
+benches").
 
 ## Use
 
 You need the SKY130 PDK under `$PDK_ROOT` (sky130A), ngspice, yosys with read_slang, Magic,
-netgen and KLayout, Python 3 with the packages in `requirements.txt`, and the `signoff`
+netgen, KLayout, Icarus Verilog, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, Python 3 with the packages in `requirements.txt`, and the `signoff`
 command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is signed off;
 `SIGNOFF OPEN` means every failure is on the pending list.
 
@@ -111,6 +65,10 @@ command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is 
 | `make layout` | draws the coarse current bank and OTA_c into `build/layout/atrpga_bank_c.gds` and `build/layout/atrpga_ota_c.gds` |
 | `make extracted` | extracts both drawn cells with `signoff extract` (Magic) and merges each transistor's parallel fingers into one instance (`atrpga/merge_parallel.py`), giving the netlists that every bench simulates (`build/extracted/*_merged.spice`) |
 | `make test` | runs the pytest tests, then `signoff run` on every configuration in `signoff/` side by side, plots the gain and bandwidth of every code from the sign-off's bw run at tt (`build/demo/gain_bw_tt.png`), then prints `signoff/pending` |
+| `make logic` | runs the control logic's Icarus testbenches (decode and reset, RTL and gate netlist) and compares the gate netlist with the transistor-level SPICE (`benches/logic.py`) |
+| `make flow` | takes the control logic through the kit's stock OpenROAD flow (sky130hd), times it at the slow and fast Liberty corners and compares the routed cells with the SPICE (`flow/run_flow.py`) |
+| `make records` | outside CI: the model bench at every corner, then the model's long records (HD3 against output level, noise spectra of every code, step error over 1000 mismatch draws) in `build/records/` (`atrpga/records.py`) |
+| `make datasheet-plots` | after `make test`: copies the datasheet's curves from the sign-off's runs at tt into `doc/` |
 | `make crossings` | outside CI: the gain, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
 
 `.ci/run` installs what these use, calls `make` and `make test`, and prints its wall time.
@@ -136,8 +94,9 @@ fine code f = g mod 3.
 | `rtl/` | the control logic in SystemVerilog, written in the kit's cells so that every select line passes the same gates, and its yosys script |
 | `layout/` | the gdstk script that draws the coarse current bank and OTA_c from the kit's device cells |
 | `crossings/` | the corner crossings, outside CI |
-| `benches/` | one ngspice deck a specification row |
-| `atrpga/` | gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister, the merging of extracted fingers |
+| `benches/` | one ngspice deck a specification row, the model bench (`model.py`) and the control logic's Icarus testbenches (`logic/`, run by `logic.py`) |
+| `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the control logic, and its runner |
+| `atrpga/` | the model (`model.py`) and its records, gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister, the merging of extracted fingers |
 | `signoff/` | the IP's sign-off configuration, the drawn coarse core's own configuration, the locked limits and the pending list |
 | `tests/` | pytest tests, their cases, and the planted faults |
-| `doc/` | design review, design notes and the plots |
+| `doc/` | the datasheet, design review, design notes and the plots |
