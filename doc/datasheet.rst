@@ -51,8 +51,8 @@ Block diagram
      - gain decode and make-before-break select drivers in kit standard cells
      - leakage only
 
-The block currents are the idd bench's shares at tt in the sign-off run of the corners-closed
-design, with the drawn core extracted; the circuits have not changed since.
+The block currents are the idd bench's shares at tt, code 0, in the clean-clone run of
+88e3ca3 (extracted). The total is 3.189 mA at code 0 and 3.161 to 3.189 mA over the codes.
 
 Pins
 ----
@@ -99,7 +99,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.355 mA at tt, the same at every code (idd bench). The input resistors carry the
+     - 0.355 mA at tt, 0.3551 to 0.3553 mA over the codes (idd bench, run of 88e3ca3). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low

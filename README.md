@@ -47,8 +47,8 @@ flow routes it with no violation and positive slack at the slow and fast Liberty
 
 The curves come from the sign-off's own runs at tt (`make plot`, copied into doc/ by `make
 datasheet-plots`), and the layout pictures from `make pictures` (`layout/plot_layout.py`).
-Clean-clone runs on this machine have taken from 14 to 37 minutes for nearly the same work,
-so judge a change's cost by its CPU time as well (doc/design_notes.rst, "Run time of the
+Clean-clone runs of earlier commits, with fewer benches, took 24 to 37 minutes on this machine,
+so the wall time varies widely from run to run; judge a change's cost by its CPU time as well (doc/design_notes.rst, "Run time of the
 benches").
 
 ## Use
