@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from atrpga import measure
+from atrpga import measure, saturation as sat
 from atrpga.raw import RawError, read
 
 CODES = range(15)
@@ -435,8 +435,46 @@ def pm(folder):
     figure("pm_min_deg", min(margins.values()), "deg")
 
 
+SATURATION_CODES = (0, 14)
+SATURATION_WORST = 10
+
+
+def saturation(folder):
+    entries = sat.read_triode_list()
+    shows = {code: sat.parse_show(folder / f"saturation_c{code}.txt") for code in SATURATION_CODES}
+    judged, used = sat.margins(shows, (folder / "cells.spice").read_text(), entries)
+    stale = [entry for entry in entries if entry not in used]
+    if stale:
+        raise measure.MeasureError(f"triode list entries that match no device: {stale}")
+    print(f"saturation: {len(judged)} device operating points judged, "
+          f"{len(entries)} triode-list entries used", flush=True)
+
+    # worst device of each block, then the worst overall; a drawn device merged from fingers of
+    # different geometry is several instances, so keep the least margin of each name and code
+    least = {}
+    for row in judged:
+        key = (row[0], sat.label(row[1]), row[2])
+        if key not in least or row[5] < least[key][5]:
+            least[key] = row
+    ranked = sorted(least.values(), key=lambda row: row[5])
+    for block in sat.BLOCKS.values():
+        rows = [row for row in ranked if row[0] == block]
+        if not rows:
+            continue
+        _, names, code, vds, vdsat, margin = rows[0]
+        print(f"saturation {block}: worst {sat.label(names)} at code {code}, VDS {vds * 1e3:.1f} mV, "
+              f"VDSAT {vdsat * 1e3:.1f} mV, margin {margin * 1e3:.1f} mV", flush=True)
+        figure(f"sat_margin_{block}_mv", margin * 1e3, "mV")
+    for block, names, code, vds, vdsat, margin in ranked[:SATURATION_WORST]:
+        print(f"saturation worst: {block} {sat.label(names)} code {code}: margin {margin * 1e3:.1f} mV", flush=True)
+    block, names, code, *_ = ranked[0]
+    print(f"saturation least margin: {block} {sat.label(names)} at code {code}", flush=True)
+    figure("sat_margin_min_mv", ranked[0][5] * 1e3, "mV")
+
+
 BENCHES = {"gain": gain, "bw": bw, "function": function, "settle": settle, "lvyield": lvyield,
-           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3, "pm": pm}
+           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3, "pm": pm,
+           "saturation": saturation}
 
 
 def main(argv=None):
