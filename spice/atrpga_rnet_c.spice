@@ -31,9 +31,11 @@ xrfb0p_7 fb0p_6 fb0p_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0p_8 fb0p_7 fb0p vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xmfb0p_1 fb0p ena x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cfb1, 170 fF
-* Cfb1 stays well below CX/4, because its signal pole with the base resistor sets the
-* bandwidth at codes 12 to 14, which is lowest at ss_hot.
+* Cfb1, 170 fF (142 to 184 fF over the corners, model bench)
+* Not CX/4: CX is 3.9 to 4.9 pF with the network's own capacitance, and Cfb1 also sets a signal
+* pole with the 10.8k base resistor, which CX/4 (about 1 pF) would put near 14 MHz. The price is a
+* beta pole at c = 4 of 23 to 26 MHz, under the 28 to 32 MHz loop crossing, which holds the least
+* margin and bw_min at codes 12 to 14. Sized together with OTA_c's 1.6 pF Miller capacitors.
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
 xcfb1p x1p o1p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
@@ -178,8 +180,7 @@ xrfb0n_7 fb0n_6 fb0n_7 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrfb0n_8 fb0n_7 fb0n vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xmfb0n_1 fb0n ena x1n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Cfb1, 250 fF
-* Cfb1 is CX/4 for an estimated CX of 1.0 pF. Replace it with a quarter of the simulated CX.
+* Cfb1, 170 fF, as on the p side
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
 xcfb1n x1n o1n sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 

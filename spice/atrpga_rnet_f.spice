@@ -41,8 +41,10 @@ xmx0p_6 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=
 xmx0p_7 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx0p_8 x2p ena rx0p vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cfb2, 125 fF
-* Cfb2 is CX2/4 for an estimated CX2 of 0.5 pF. Replace it with a quarter of the simulated CX2.
+* Cfb2, 121 fF (model bench)
+* Sized as a quarter of a first 0.5 pF estimate of CX2 and kept at that size. CX2 is about 1.7 pF
+* with the network (model bench, tt), so the fine loop's beta keeps a pole below its crossing, and
+* the fine signal loop's margin with it is the pm bench's pm_o2dm_min_deg.
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
 xcfb2p x2p outp sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
@@ -141,8 +143,7 @@ xmx0n_6 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=
 xmx0n_7 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmx0n_8 x2n ena rx0n vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* Cfb2, 125 fF
-* Cfb2 is CX2/4 for an estimated CX2 of 0.5 pF. Replace it with a quarter of the simulated CX2.
+* Cfb2, 121 fF, as on the p side
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
 xcfb2n x2n outn sky130_fd_pr__cap_mim_m3_1 w=7.75 l=7.75
 
