@@ -1406,3 +1406,39 @@ Two figures of the records fail as model figures:
   below the 0.7 MHz corner of its gate coupling, so a DC transfer at code 0 (0.8 V of input for
   0.2 V out) runs it out of current, which a 1 MHz tone would not. The DC transfer does not
   represent code 0.
+
+Saturation margin
+-----------------
+
+The saturation bench finds the operating point at codes 0 and 14 and reads VDS, VDSAT and the
+drain current of every transistor of the IP from ngspice's device tables. A drawn cell is
+simulated extracted, so its devices are named after the schematic devices on the same nets, and
+a device whose terminals share one net is taken as a dummy. Switches and devices in triode are
+listed in benches/triode.txt with their reasons, and an entry that matches nothing fails the
+bench. The row judges the least VDS - VDSAT at 1.08, 1.2 and 1.32 V at every corner, because the
+corners pair fast devices only with the high supply.
+
+On the design as it stood (schematic OTA_f, rtoi and vref, drawn OTA_c and bank_c, `signoff sim
+signoff/atrpga.toml saturation`), the least margins were:
+
+===========  =======  ======================================================
+corner       VDD, V   least margin, device
+===========  =======  ======================================================
+tt           1.2      +12.6 mV, OTA_f X2 sinks (xm15n)
+tt           1.08     -24.8 mV, OTA_c vcn copy (xmb3)
+ss_cold      1.08     -19.2 mV, OTA_c xmb3
+ss_cold      1.32     +22.9 mV, OTA_c CMFB cascode (xm9c)
+ss_hot       1.08     -18.7 mV, OTA_c xmb3
+ff_cold      1.08     -34.5 mV, OTA_c xmb3
+ff_hot       1.32     -1.8 mV, OTA_f X2 sinks
+ff_hot       1.08     -33.3 mV, OTA_c xmb3; rtoi pair -13.9, vref pair -6.9, OTA_f X2 sinks -5.9
+===========  =======  ======================================================
+
+The pMOS pairs of the R-to-I converter and of the VDD/2 buffer leave saturation at fast devices
+and 1.08 V, because their drains sit one nMOS VGS above ground while their sources sit one
+|VGS| above vcmi, and at ff_hot the pMOS threshold falls further than the nMOS one. Their mirror
+loads now run at L = 2 and twice the width (the same area, gm/ID 21 instead of 16 at tt), which
+lowers VGS by about 50 mV. At ff_hot and 1.08 V the pairs keep +45.5 mV (rtoi) and +49.8 mV
+(vref), and the VDD/2 buffer's loop gain rises from 18.5 to 31.3 dB because its pair no longer
+sits in triode, with 84 degrees of margin at a 1.65 MHz crossing (the pm deck's reference loops
+at code 14, ff_hot, 1.08 V, schematic). The R-to-I loop keeps 31.7 dB and 87 degrees.

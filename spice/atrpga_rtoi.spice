@@ -180,11 +180,13 @@ xpair_ref drain_ref vcmi tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad
 xpair_z drain_z z tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * Mirror loads
-* gm/ID 16 at L=4 (nfet_01v8_lvt tt): 0.30 uA/um. The double-width devices carry the whole tail current to the output.
-xload_ref drain_ref drain_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-xmirror_ref turn drain_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
-xload_z drain_z drain_z vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-xsink pg drain_z vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=4 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+* gm/ID 21 at L=2 (nfet_01v8_lvt tt): 0.15 uA/um. The low VGS keeps the pair's drains down: at L=4 and
+* 0.3 uA/um the pair had VDS 87 mV against VDSAT 100 mV at ff_hot, 1.08 V (saturation bench).
+* The double-width devices carry the whole tail current to the output.
+xload_ref drain_ref drain_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xmirror_ref turn drain_ref vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+xload_z drain_z drain_z vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xsink pg drain_z vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=2 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
 
 * Output pull-up
 * Both devices are mirror units, so at balance the pull-up sees nearly the drain voltage of its diode

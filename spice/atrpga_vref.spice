@@ -12,14 +12,15 @@ xpair_fb drain_fb feedback tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 
 xpair_ref first vcmi tail vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=2 nf=12 ad=17.4 as=20.3 pd=123.5 ps=144.1
 
 * Mirror load
-* gm/ID 16 at L=4 (nfet_01v8_lvt tt): 0.30 uA/um
-xload_fb drain_fb drain_fb vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
-xload_ref first drain_fb vss vss sky130_fd_pr__nfet_01v8_lvt w=18 l=4 nf=2 ad=2.61 as=5.22 pd=18.58 ps=37.16
+* gm/ID 21 at L=2 (nfet_01v8_lvt tt): 0.15 uA/um. The low VGS keeps the pair's drains down: at L=4 and
+* 0.3 uA/um the pair had VDS 87 mV against VDSAT 100 mV at ff_hot, 1.08 V (saturation bench).
+xload_fb drain_fb drain_fb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
+xload_ref first drain_fb vss vss sky130_fd_pr__nfet_01v8_lvt w=36 l=2 nf=4 ad=5.22 as=7.83 pd=37.16 ps=55.74
 
 * Output stage
 * The sink runs at the load's current density (22.2 uA at four times its width), so the first stage has no
 * systematic offset. Three mirror units source 33.3 uA and the divider takes 11.1 uA of it.
-xsink vcmo first vss vss sky130_fd_pr__nfet_01v8_lvt w=72 l=4 nf=8 ad=10.44 as=13.05 pd=74.32 ps=92.9
+xsink vcmo first vss vss sky130_fd_pr__nfet_01v8_lvt w=144 l=2 nf=16 ad=20.88 as=23.49 pd=148.64 ps=167.22
 xsource_1 vcmo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsource_2 vcmo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xsource_3 vcmo pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
