@@ -58,23 +58,6 @@ def code_gains(folder, prefix, at_hz=None):
     return gains if at_hz is not None else bandwidths
 
 
-def parse_show(path):
-    """Device columns of ngspice's 'show m : id vds vdsat' table."""
-    devices, values = [], {}
-    for line in Path(path).read_text().splitlines():
-        fields = line.split()
-        if not fields:
-            continue
-        if fields[0] == "device":
-            devices += fields[1:]
-        elif fields[0] in ("id", "vds", "vdsat"):
-            values.setdefault(fields[0], []).extend(float(value) for value in fields[1:])
-    if not devices or any(len(values.get(key, [])) != len(devices) for key in ("id", "vds", "vdsat")):
-        raise SystemExit(f"{path}: unreadable device table")
-    return [(name, values["id"][index], values["vds"][index], values["vdsat"][index])
-            for index, name in enumerate(devices)]
-
-
 def gain(folder):
     gains = code_gains(folder, "gain", at_hz=100e3)
     for code, value in zip(CODES, gains):
@@ -83,19 +66,6 @@ def gain(folder):
     for code, value in zip(range(1, 15), errors):
         figure(f"step_err_db_c{code:02d}", value, "dB")
     figure("step_err_db", abs(measure.worst(errors)), "dB")
-
-    # OTA headroom at +16 dB; devices carrying under 100 nA are enable switches
-    rows = [row for row in parse_show(folder / "headroom.txt")
-            if re.search(r"\.xota[cf]\.", row[0]) and abs(row[1]) > 100e-9]
-    if not rows:
-        raise SystemExit("no OTA devices in the headroom table")
-    margins = []
-    for name, _, vds, vdsat in rows:
-        margin = abs(vds) - abs(vdsat)
-        margins.append(margin)
-        print(f"headroom {name}: VDS {abs(vds) * 1e3:.0f} mV, VDSAT {abs(vdsat) * 1e3:.0f} mV, "
-              f"margin {margin * 1e3:.0f} mV", flush=True)
-    figure("headroom_min_mv", min(margins) * 1e3, "mV")
 
 
 def bw(folder):

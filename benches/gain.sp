@@ -35,9 +35,5 @@ while code < 15
   destroy all
   let code = code + 1
 end
-
-* record OTA headroom at +16 dB (code 14 is still applied)
-op
-show m : id vds vdsat > headroom.txt
 .endc
 .end

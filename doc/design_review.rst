@@ -68,7 +68,8 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
        second-stage gate needs more, so the pair would sit in triode.
      - risks step_error, phase_margin
      - Folded first stage with pair drains at or below 0.3 V; tail keeps 0.45 V at ss_cold.
-     - gain bench, which prints VDS - VDSAT of every OTA device; step_error and pm rows
+     - saturation bench (VDS - VDSAT of every device meant to be saturated, codes 0 and 14,
+       1.08 to 1.32 V at every corner); step_error and pm rows
    * - R8
      - X1's common-mode resistance is 15 times higher at c = 4 than at c = 0, so an input
        CMFB set for c = 0 crosses near the X pole at c = 4.
