@@ -240,6 +240,14 @@ NOISE_GROUPS = [
 ]
 
 
+def group_of(device):
+    """The first noise group whose pattern the device's name matches."""
+    for group, pattern in NOISE_GROUPS:
+        if re.search(pattern, device):
+            return group
+    return "other"
+
+
 def noise_contributions(band):
     """Noise power of each device and of each block group from a 'print all' of the band."""
     groups = {name: 0.0 for name, _ in NOISE_GROUPS} | {"other": 0.0}
@@ -252,12 +260,7 @@ def noise_contributions(band):
             continue
         power = abs(value) ** 2 / NOISE_BAND
         devices[device] = devices.get(device, 0.0) + power
-        for group, pattern in NOISE_GROUPS:
-            if re.search(pattern, device):
-                groups[group] += power
-                break
-        else:
-            groups["other"] += power
+        groups[group_of(device)] += power
     if not devices:
         raise measure.MeasureError("no device contributions in the noise band")
     groups["stage_2"] = groups["x2_sinks"] + groups["ota_f"] + groups["rnet_f"]
@@ -269,6 +272,17 @@ def largest(devices, prefix, count=NOISE_TOP):
     ranked = sorted(((power, device) for device, power in devices.items() if prefix in device), reverse=True)
     if len(ranked) < count:
         raise measure.MeasureError(f"only {len(ranked)} contributions under {prefix}")
+    return [(device, power) for power, device in ranked[:count]]
+
+
+def largest_in_group(devices, group, count=NOISE_TOP):
+    """The count largest device powers of one noise group, largest first."""
+    if group not in dict(NOISE_GROUPS):
+        raise measure.MeasureError(f"no noise group {group}")
+    ranked = sorted(((power, device) for device, power in devices.items() if group_of(device) == group),
+                    reverse=True)
+    if len(ranked) < count:
+        raise measure.MeasureError(f"only {len(ranked)} contributions in the noise group {group}")
     return [(device, power) for power, device in ranked[:count]]
 
 
@@ -285,6 +299,11 @@ def noise(folder):
     for ota in ("otac", "otaf"):
         for rank, (device, power) in enumerate(largest(devices, f"xdut.x{ota}."), 1):
             print(f"noise x{ota} top {rank}: {device} {np.sqrt(power) * 1e9:.2f} nV/rtHz", flush=True)
+
+    # rank each op-amp's own devices, X sinks apart
+    for group in ("ota_c", "ota_f"):
+        for rank, (device, power) in enumerate(largest_in_group(devices, group), 1):
+            print(f"noise {group} own top {rank}: {device} {np.sqrt(power) * 1e9:.2f} nV/rtHz", flush=True)
     for group, power in groups.items():
         figure(f"noise_{group}_nv", np.sqrt(power) * 1e9, "nV/rtHz")
     figure("noise_sum_nv", np.sqrt(sum(devices.values())) * 1e9, "nV/rtHz")

@@ -219,6 +219,53 @@ def test_noise_largest_devices_in_either_order(order):
         post.largest(devices, "xdut.xotac.")
 
 
+OWN_GROUP_BAND = {
+    # drawn OTA_c names as the merged extraction writes them, sinks and their resistors among them
+    "xdut.xotac.x6_sinkp_xg_s15p_vss.msky130_fd_pr__nfet_01v8_lvt": 30e-9,
+    "xdut.xotac.x43_vss_s15n_vss.xr1": 25e-9,
+    "xdut.xotac.x2_fn_xp_tail_vdd.msky130_fd_pr__pfet_01v8_lvt": 4e-9,
+    "xdut.xotac.x9_fp_vbn_s3p_vss.msky130_fd_pr__nfet_01v8": 6e-9,
+    "xdut.xotac.x11_s3p_vss_vss.xr1": 2e-9,
+    "xdut.xotac.x1_vdd_ap_yp_vdd.msky130_fd_pr__pfet_01v8_lvt": 1e-9,
+    "xdut.xotac.x5_vdd_pg_tail_vdd.msky130_fd_pr__pfet_01v8_lvt": 3e-9,
+    "xdut.xotac.x0_rcn_vcmi_sref_vdd.msky130_fd_pr__pfet_01v8_lvt": 0.5e-9,
+    "xdut.xotaf.xm15p.msky130_fd_pr__nfet_01v8_lvt": 9e-9,
+    "xdut.xotaf.xr15n.xr1": 8e-9,
+    "xdut.xotaf.xm1p.msky130_fd_pr__pfet_01v8_lvt": 5e-9,
+    "xdut.xotaf.xm3n.msky130_fd_pr__nfet_01v8": 7e-9,
+    "xdut.xotaf.xr3n.xr1": 1.5e-9,
+    "xdut.xotaf.xm5p.msky130_fd_pr__pfet_01v8_lvt": 2.5e-9,
+    "xdut.xotaf.xm7p.msky130_fd_pr__pfet_01v8_lvt": 0.7e-9,
+    "xdut.xrnetc.xrfb0p.xr1": 50e-9,
+}
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_noise_own_group_leaves_out_the_sinks(order):
+    print("own top five of OTA_c and OTA_f, sinks and other blocks left out")
+    _, devices = post.noise_contributions(band_of(dict(list(OWN_GROUP_BAND.items())[::order])))
+    ota_c = post.largest_in_group(devices, "ota_c")
+    assert [device.split(".")[2] for device, _ in ota_c] == [
+        "x9_fp_vbn_s3p_vss", "x2_fn_xp_tail_vdd", "x5_vdd_pg_tail_vdd", "x11_s3p_vss_vss", "x1_vdd_ap_yp_vdd"]
+    assert [np.sqrt(power) for _, power in ota_c] == pytest.approx([6e-9, 4e-9, 3e-9, 2e-9, 1e-9], rel=1e-6)
+    ota_f = post.largest_in_group(devices, "ota_f")
+    assert [device.split(".")[2] for device, _ in ota_f] == ["xm3n", "xm1p", "xm5p", "xr3n", "xm7p"]
+    assert [np.sqrt(power) for _, power in ota_f] == pytest.approx([7e-9, 5e-9, 2.5e-9, 1.5e-9, 0.7e-9], rel=1e-6)
+
+    # the whole-subcircuit list still starts with the sinks
+    assert post.largest(devices, "xdut.xotac.")[0][0].split(".")[2] == "x6_sinkp_xg_s15p_vss"
+
+
+def test_noise_own_group_missing_fails():
+    print("own group with too few devices, and an unknown group")
+    _, devices = post.noise_contributions(band_of({"xdut.xotaf.xm15p": 9e-9, "xdut.xotaf.xm1p": 5e-9,
+                                                    "xdut.xotac.xm1p": 4e-9}))
+    with pytest.raises(measure.MeasureError, match="ota_f"):
+        post.largest_in_group(devices, "ota_f")
+    with pytest.raises(measure.MeasureError, match="no noise group"):
+        post.largest_in_group(devices, "ota_x")
+
+
 def test_noise_band_without_devices_fails():
     with pytest.raises(measure.MeasureError):
         post.noise_contributions({"inoise_total": 1e-6, "onoise_total": 1e-5})
