@@ -182,6 +182,10 @@ class Stage:
     def beta_pole_hz(self):
         return self.conductance_siemens / (2 * np.pi * (self.x_capacitance_farad + self.network.feedback_farad))
 
+    @property
+    def beta_zero_hz(self):
+        return 1.0 / (2 * np.pi * self.network.feedback_ohm * self.network.feedback_farad)
+
     def loop_gain(self, freq_hz):
         return self.amplifier.gain(freq_hz) * self.beta(freq_hz)
 
@@ -210,6 +214,7 @@ class Corner:
     coarse: dict = field(default_factory=dict)
     fine: dict = field(default_factory=dict)
     hd3_transfer: dict = field(default_factory=dict)
+    operating: dict = field(default_factory=dict)
 
     def stages(self, code):
         coarse, fine = split_code(code)
@@ -236,6 +241,18 @@ def ideal_gain(network):
 
 def bandwidth_hz(corner, code):
     return measure.bandwidth_3db(BANDWIDTH_GRID_HZ, corner.response(code, BANDWIDTH_GRID_HZ))
+
+
+def loop_crossing_hz(stage, grid_hz=BANDWIDTH_GRID_HZ):
+    """First frequency at which the stage's loop gain falls to 1."""
+    magnitude = np.abs(stage.loop_gain(grid_hz))
+    below = np.nonzero(magnitude <= 1.0)[0]
+    if len(below) == 0 or below[0] == 0:
+        raise ModelError("the loop gain does not cross 1 on the grid")
+    index = below[0]
+    low, high = np.log(magnitude[index - 1]), np.log(magnitude[index])
+    weight = low / (low - high)
+    return float(np.exp(np.log(grid_hz[index - 1]) + weight * np.log(grid_hz[index] / grid_hz[index - 1])))
 
 
 def step_response(stages, time_s):
@@ -581,6 +598,115 @@ def sink_currents(log_path):
     return currents
 
 
+OTA_CELLS = {1: ("atrpga_ota_c", "xotac"), 2: ("atrpga_ota_f", "xotaf")}
+OPERATING_ROLES = ("pair", "folding", "sink")
+
+
+def subcircuit_fets(netlist_text, cell):
+    """The MOS instances of one subcircuit: name, ports, nets, model and size."""
+    lines = []
+    for line in netlist_text.splitlines():
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line.strip())
+    ports, fets, inside = None, [], False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        if fields[0].lower() == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            ports, inside = [field.lower() for field in fields[2:]], True
+            continue
+        if inside and fields[0].lower() == ".ends":
+            break
+        if inside and fields[0][0] in "xX" and len(fields) > 5 and re.fullmatch(
+                r"sky130_fd_pr__[np]fet_\w+", fields[5].lower()):
+            sizes = dict(re.findall(r"(\w+)=(\S+)", " ".join(fields[6:]).lower()))
+            try:
+                width, length = float(sizes["w"]), float(sizes["l"])
+                multiplier = float(sizes.get("m", sizes.get("mult", 1)))
+            except (KeyError, ValueError):
+                raise ModelError(f"{cell}: no width or length on {fields[0]}") from None
+            fets.append({"name": fields[0].lower(), "drain": fields[1].lower(), "gate": fields[2].lower(),
+                         "source": fields[3].lower(), "model": fields[5].lower(), "w_um": width,
+                         "l_um": length, "m": multiplier})
+    if ports is None:
+        raise ModelError(f"no subcircuit {cell} in the netlist")
+    return ports, fets
+
+
+def device_role(fet):
+    """pair (gate at X), X sink (drain at a sink port), folding sink (gate vbn, drain at a folding node).
+
+    An extraction may name either end the drain, so the ends are swapped where the source holds
+    the net that marks the role.
+    """
+    marks = {"pair": ("tail",), "sink": ("sinkp", "sinkn"), "folding": ("fp", "fn")}
+    if fet["gate"] in ("xp", "xn"):
+        role = "pair"
+    elif "sinkp" in (fet["drain"], fet["source"]) or "sinkn" in (fet["drain"], fet["source"]):
+        role = "sink"
+    elif fet["gate"] == "vbn" and ({fet["drain"], fet["source"]} & {"fp", "fn"}):
+        role = "folding"
+    else:
+        return None
+    if role == "pair" and fet["drain"] in marks[role] or role != "pair" and fet["source"] in marks[role]:
+        fet["drain"], fet["source"] = fet["source"], fet["drain"]
+    return role
+
+
+def operating_lines(netlist_text):
+    """Control lines that echo the op-amps' pair, folding-sink and X-sink operating points.
+
+    Each line reads model_op STAGE ROLE NAME MODEL W L M ID GM VDS VSOURCE; the source voltage is
+    0 where the source is a port of the op-amp.
+    """
+    lines = []
+    for stage, (cell, instance) in OTA_CELLS.items():
+        ports, fets = subcircuit_fets(netlist_text, cell)
+        chosen = [(fet, device_role(fet)) for fet in fets if device_role(fet)]
+        for role in OPERATING_ROLES:
+            if not any(found == role for _, found in chosen):
+                raise ModelError(f"{cell}: no {role} device")
+        for fet, role in chosen:
+            device = f"@m.{instance}.{fet['name']}.m{fet['model']}"
+            source = "0" if fet["source"] in ports else f"v({instance}.{fet['source']})"
+            lines += [f"let model_op_id = abs({device}[id])", f"let model_op_gm = {device}[gm]",
+                      f"let model_op_vds = abs({device}[vds])", f"let model_op_vs = {source}",
+                      f'echo "model_op {stage} {role} {fet["name"]} {fet["model"]} {fet["w_um"]:g} {fet["l_um"]:g} '
+                      f'{fet["m"]:g} $&model_op_id $&model_op_gm $&model_op_vds $&model_op_vs"']
+    return lines
+
+
+def operating_points(log_path):
+    """The echoed operating points, by stage and role: one dict a device."""
+    path = Path(log_path)
+    if not path.is_file():
+        raise ModelError(f"{path}: no such file")
+    points = {}
+    for line in path.read_text(errors="replace").splitlines():
+        if not line.startswith("model_op "):
+            continue
+        fields = line.split()
+        if len(fields) != 12:
+            raise ModelError(f"{path}: unparsed operating point {line!r}")
+        try:
+            values = [float(value) for value in fields[5:]]
+        except ValueError:
+            raise ModelError(f"{path}: not a number in {line!r}") from None
+        names = ("w_um", "l_um", "m", "id_a", "gm_s", "vds_v", "source_v")
+        point = {"name": fields[3], "model": fields[4]} | dict(zip(names, values))
+        if point["id_a"] <= 0 or point["gm_s"] <= 0:
+            raise ModelError(f"{path}: no current or gm in {line!r}")
+        points.setdefault(fields[1], {}).setdefault(fields[2], []).append(point)
+    for stage in ("1", "2"):
+        for role in OPERATING_ROLES:
+            if not points.get(stage, {}).get(role):
+                raise ModelError(f"{path}: no {role} operating point of stage {stage}")
+    return points
+
+
 STAGE_TRACES = {
     stage: [f"{kind}({node}{side})" for kind, node in (("v", f"xdut_g{stage}"), ("v", f"xdut_x{stage}"),
                                                        ("v", f"xdut_k{stage}"), ("i", f"vg{stage}"),
@@ -595,6 +721,7 @@ def parameters_from_runs(folder, vdd, temperature_c, corner):
     folder = Path(folder)
     result = Corner(corner=corner, vdd_v=vdd, temperature_c=temperature_c)
     currents = sink_currents(folder / "model_noise.log")
+    result.operating = operating_points(folder / "model_noise.log")
     for stage_number, run_codes, target in ((1, COARSE_RUN_CODES, result.coarse), (2, FINE_RUN_CODES, result.fine)):
         for code in run_codes:
             traces = read_run(folder / f"model_s{stage_number}_g{code}.raw", STAGE_TRACES[stage_number])
@@ -653,6 +780,8 @@ def report(corner, simulated_hz):
     first, second = corner.stages(14)
     figures += [("beta_c4", float(abs(first.beta(np.array([1e3]))[0]))),
                 ("beta_pole_mhz_c4", first.beta_pole_hz / 1e6),
+                ("beta_zero_mhz_c4", first.beta_zero_hz / 1e6),
+                ("loop_crossing_mhz_c4", loop_crossing_hz(first) / 1e6),
                 ("sink_ro_kohm_x1", 1e-3 / first.x.sink_siemens),
                 ("sink_ro_kohm_x2", 1e-3 / second.x.sink_siemens),
                 ("cx1_pf", first.x_capacitance_farad * 1e12),
@@ -687,7 +816,8 @@ def to_json(corner):
     return {"corner": corner.corner, "vdd_v": corner.vdd_v, "temperature_c": corner.temperature_c,
             "coarse": {str(key): stage_dict(value) for key, value in corner.coarse.items()},
             "fine": {str(key): stage_dict(value) for key, value in corner.fine.items()},
-            "hd3_transfer": {str(key): [list(value[0]), list(value[1])] for key, value in corner.hd3_transfer.items()}}
+            "hd3_transfer": {str(key): [list(value[0]), list(value[1])] for key, value in corner.hd3_transfer.items()},
+            "operating": corner.operating}
 
 
 def from_json(data):
@@ -698,6 +828,7 @@ def from_json(data):
                       coarse={int(key): stage(value) for key, value in data["coarse"].items()},
                       fine={int(key): stage(value) for key, value in data["fine"].items()},
                       hd3_transfer={int(key): (tuple(value[0]), tuple(value[1]))
-                                    for key, value in data["hd3_transfer"].items()})
+                                    for key, value in data["hd3_transfer"].items()},
+                      operating=data.get("operating", {}))
     except (KeyError, TypeError, ValueError) as error:
         raise ModelError(f"unreadable model parameters ({error})") from error

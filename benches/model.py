@@ -112,11 +112,12 @@ def model_sweeps():
 
 
 def noise_deck(header, netlist, vdd):
-    """Sink currents from the operating point, then each op-amp's gate-referred noise at 1 MHz."""
+    """Sink currents and the op-amps' operating points, then each op-amp's gate-referred noise at 1 MHz."""
     control = code_lines(model.NOISE_CODE, vdd) + ["op"]
     for stage in (1, 2):
         control += [f"let model_sink_current_{stage} = (v(xdut_x{stage}p) - v(xdut_k{stage}p)) / 1",
                     f'echo "model_sink_current_{stage} = $&model_sink_current_{stage}"']
+    control += model.operating_lines(Path(netlist).read_text())
     control += ["destroy all"]
     outputs = {1: "v(xdut_o1p,xdut_o1n)", 2: "v(outp,outn)"}
     for stage in (1, 2):

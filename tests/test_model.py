@@ -71,6 +71,83 @@ def test_beta_pole_from_x_capacitance():
     assert stage.beta_pole_hz == pytest.approx(5e-3 / (2 * math.pi * 5e-12), rel=1e-9)
 
 
+def test_beta_zero_and_pole_at_c4_known_answer():
+    print("beta at c = 4: zero 1/(2 pi Rfb Cfb), pole Gtot/(2 pi (CX + Cfb))")
+    stage = plain_stage(input_ohm=2700.0, feedback_ohm=10800.0, shunt_siemens=0.0, sink_siemens=1 / 4000,
+                        gate_farad=4.4e-12)
+    stage.network.feedback_farad = 150e-15
+    total = 1 / 2700 + 1 / 10800 + 1 / 4000
+    assert stage.beta_zero_hz == pytest.approx(1 / (2 * math.pi * 10800 * 150e-15), rel=1e-9)
+    assert stage.beta_pole_hz == pytest.approx(total / (2 * math.pi * 4.55e-12), rel=1e-9)
+    assert 20e6 < stage.beta_pole_hz < 30e6
+    assert abs(stage.beta(np.array([stage.beta_pole_hz]))[0]) == pytest.approx(
+        abs((1 / 10800 + 1j * 150e-15 * 2 * math.pi * stage.beta_pole_hz) / (total * (1 + 1j))), rel=1e-9)
+
+
+def test_loop_crossing_is_gbw_times_beta():
+    print("loop crossing of a single-pole op-amp of 100 MHz GBW at beta 0.2 and 0.1")
+    assert model.loop_crossing_hz(plain_stage()) == pytest.approx(20e6, rel=0.01)
+    assert model.loop_crossing_hz(plain_stage(shunt_siemens=8e-3)) == pytest.approx(10e6, rel=0.01)
+    with pytest.raises(model.ModelError):
+        model.loop_crossing_hz(plain_stage(gbw_hz=1e3))
+
+
+# operating points of the op-amps
+
+def test_operating_lines_find_each_role_either_way_round():
+    print("pair, folding sinks and X sinks from an extracted and a schematic cell")
+    text = (CASES / "model_ota_cells.spice").read_text()
+    ports, fets = model.subcircuit_fets(text, "atrpga_ota_f")
+    assert "sinkp" in ports and len(fets) == 6
+    assert fets[0]["w_um"] == 412 and fets[0]["m"] == 1
+    roles = {}
+    for fet in model.subcircuit_fets(text, "atrpga_ota_c")[1]:
+        roles[fet["name"]] = (model.device_role(fet), fet["drain"], fet["source"])
+    assert roles["x9_tail_xn_fp_vdd"] == ("pair", "fp", "tail")
+    assert roles["x31_s3p_vbn_fp_vss"] == ("folding", "fp", "s3p")
+    assert roles["x141_s15n_xg_sinkn_vss"] == ("sink", "sinkn", "s15n")
+    assert roles["x40_vbn_vbn_vss_vss"][0] is None
+    lines = model.operating_lines(text)
+    echoes = [line for line in lines if line.startswith("echo")]
+    assert len(echoes) == 12
+    assert "let model_op_vs = v(xotac.s15n)" in lines
+    assert any(line.startswith("echo \"model_op 2 folding xm3p sky130_fd_pr__nfet_01v8 144 4 1 ") for line in lines)
+
+
+def test_operating_lines_need_every_role():
+    print("a cell without folding sinks, and a missing cell")
+    text = (CASES / "model_ota_cells.spice").read_text().replace(" vbn s3n", " vbx s3n").replace(" vbn fp", " vbx fp")
+    text = text.replace(" vbn s3p", " vbx s3p")
+    with pytest.raises(model.ModelError, match="no folding"):
+        model.operating_lines(text)
+    with pytest.raises(model.ModelError, match="no subcircuit"):
+        model.operating_lines((CASES / "model_ota_cells.spice").read_text().replace("atrpga_ota_f", "atrpga_ota_x"))
+
+
+def test_operating_points_known_answer_and_garbled(tmp_path):
+    print("operating points read back from the noise run's log")
+    points = model.operating_points(CASES / "model_operating.log")
+    assert [device["name"] for device in points["1"]["sink"]] == ["x6_sinkp_xg_s15p_vss", "x141_s15n_xg_sinkn_vss"]
+    sink = points["1"]["sink"][0]
+    assert sink["gm_s"] / sink["id_a"] == pytest.approx(0.00488 / 0.000222)
+    assert sink["source_v"] == pytest.approx(0.032) and sink["vds_v"] == pytest.approx(0.088)
+    assert points["2"]["pair"][0]["w_um"] == 412
+
+    text = (CASES / "model_operating.log").read_text()
+    log = tmp_path / "model_noise.log"
+    log.write_text("\n".join(line for line in text.splitlines() if " 2 folding " not in line))
+    with pytest.raises(model.ModelError, match="folding"):
+        model.operating_points(log)
+    log.write_text(text.replace("0.00488 0.088", "0.00488"))
+    with pytest.raises(model.ModelError, match="unparsed"):
+        model.operating_points(log)
+    log.write_text(text.replace("0.00488", "nan?"))
+    with pytest.raises(model.ModelError, match="not a number"):
+        model.operating_points(log)
+    with pytest.raises(model.ModelError):
+        model.operating_points(tmp_path / "none.log")
+
+
 def test_gain_of_known_network_with_finite_loop_gain():
     print("gain of Rin 2.7k, Rfb 10.8k: 4, less 1 / (1 + A0 beta)")
     stage = plain_stage(input_ohm=2700.0, feedback_ohm=10800.0, shunt_siemens=0.0)
