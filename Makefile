@@ -11,7 +11,7 @@ TABLES := $(foreach corner,$(CORNERS),$(foreach device,$(DEVICES),build/gmid/$(d
 CONFIGS := $(wildcard signoff/*.toml)
 LIBERTY := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
-.PHONY: all tables ctrl logic flow layout extracted pictures demo plot datasheet-plots test pytest signoff pending crossings records clean
+.PHONY: all tables ctrl logic flow layout extracted pictures demo plot datasheet-plots test pytest signoff pending crossings records floor clean
 
 all: tables ctrl layout extracted
 
@@ -140,6 +140,11 @@ records: ctrl extracted
 		grep -E "^row|exited" build/records/model_$$corner.log; \
 	done; \
 	$(PYTHON) -m atrpga.records --runs build/records --out build/records || status=1; exit $$status
+
+# noise floor of every contributor from the model bench's runs of make records and the gm/ID
+# tables, written to doc/noise_floor.rst; outside CI
+floor: tables
+	$(PYTHON) -m atrpga.floor --runs build/records --tables build/gmid --out doc/noise_floor.rst
 
 clean:
 	rm -rf build
