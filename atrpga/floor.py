@@ -248,6 +248,17 @@ def folding_floor(split_power, corner, stage, scale):
     return split_power * sink / sink_now, gamma, 1e3 * vrs_now, 1e3 * vrs
 
 
+IDEAL_CANCEL_OHM = -6000.0
+
+
+def ideal_cancellation(corner, differential_ohm=IDEAL_CANCEL_OHM):
+    """A copy of the corner with a noiseless resistor across X1p and X1n and nothing else changed."""
+    copy = model.from_json(model.to_json(corner))
+    for stage in copy.coarse.values():
+        stage.x.sink_siemens += 2.0 / differential_ohm
+    return copy
+
+
 def noise_nv(contributors):
     return {key: 1e9 * math.sqrt(sum(float(contributors[part][0]) for part in parts))
             for key, _, parts in CONTRIBUTORS}
@@ -306,6 +317,11 @@ def corner_floor(corner, values, scales, table_dir, bandwidth=True):
         details[f"beta_{label}"] = float(abs(first.beta(np.array([1e3]))[0]))
         details[f"beta_pole_{label}_mhz"] = first.beta_pole_hz / 1e6
     if bandwidth:
+        ideal = ideal_cancellation(corner)
+        ideal_noise = noise_nv(model.noise_contributors(ideal, model.NOISE_CODE, frequency))
+        details["ideal_total"] = rss(ideal_noise.values())
+        details["ideal_ota_c"] = ideal_noise["ota_c"]
+        details["ideal_bw_min_mhz"] = min(model.bandwidth_hz(ideal, code) for code in model.CODES) / 1e6
         details["bw_min_now_mhz"] = min(model.bandwidth_hz(corner, code) for code in model.CODES) / 1e6
         details["bw_min_floor_mhz"] = min(model.bandwidth_hz(floor_corner, code) for code in model.CODES) / 1e6
     details["total_now"] = rss(now.values())
@@ -545,6 +561,13 @@ def render(results, scales, headroom):
     lines += ["The floor's beta and bandwidth count the X sinks' new conductance and the pairs' doubled gate "
               "capacitance, with the op-amps' gain and compensation as they are and Cfb unchanged.", ""]
 
+    lines += ["With a noiseless -6 kOhm across X1p and X1n and nothing else changed, the model gives (now / "
+              "with it):", ""]
+    rows = [[name, pair(results[name].details["total_now"], results[name].details["ideal_total"]),
+             pair(results[name].now["ota_c"], results[name].details["ideal_ota_c"]),
+             pair(results[name].details["bw_min_now_mhz"], results[name].details["ideal_bw_min_mhz"], 2)]
+            for name in corners]
+    lines += table(["corner", "total (nV)", "OTA_c (nV)", "model bw_min (MHz)"], rows) + [""]
     lines += ["Supply", "------", "",
               "Noise below the floor is bought with current through Rin1 or Rin2. The current that goes as "
               "1/Rin1 is the coarse bank's (every group flows at every code, 0.4 VDD over Rfb1 at c = 0 a side) "

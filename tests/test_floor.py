@@ -221,3 +221,13 @@ def test_rst_table_layout():
     assert lines[2] == "+=====+====+"
     assert lines[3] == "| 1   | 22 |"
     assert len({len(line) for line in lines}) == 1
+
+
+def test_ideal_cancellation_takes_a_third_of_a_millisiemens_a_side():
+    print("-6 kOhm across X1p and X1n is -3 kOhm a side; stage 2 untouched")
+    corner = model.Corner(corner="test", vdd_v=1.2, temperature_c=27.0, coarse={4: rin_stage(2700.0)},
+                          fine={2: rin_stage(6000.0)})
+    copy = floor.ideal_cancellation(corner)
+    assert copy.coarse[4].x.sink_siemens == pytest.approx(1e-4 - 1 / 3000, rel=1e-12)
+    assert copy.fine[2].x.sink_siemens == pytest.approx(1e-4)
+    assert corner.coarse[4].x.sink_siemens == pytest.approx(1e-4)
