@@ -1406,3 +1406,62 @@ Two figures of the records fail as model figures:
   below the 0.7 MHz corner of its gate coupling, so a DC transfer at code 0 (0.8 V of input for
   0.2 V out) runs it out of current, which a 1 MHz tone would not. The DC transfer does not
   represent code 0.
+
+Noise analysis, corrected
+-------------------------
+
+The noise bench at ff_hot (`signoff sim signoff/atrpga.toml noise --corner ff_hot`, OTA_c and
+bank_c extracted, the circuit of commit 5a24afb) gives 38.75 nV/rtHz at +16 dB and 1 MHz, split
+as follows (nV/rtHz, input-referred):
+
+==============================  ======
+contributor                     ff_hot
+==============================  ======
+X1 sinks and their resistors    31.8
+OTA_c                           10.8
+OTA_f                           10.6
+X2 sinks and their resistors    9.8
+source                          9.7
+rnet_f                          5.9
+Rfb1                            5.2
+RA                              2.6
+==============================  ======
+
+The budget allows OTA_c 4 and stage 2 8 nV/rtHz. With those two at their budget and the sinks
+as they are, the total would be 34.9, so OTA_c holds about seven times its noise power budget
+and stage 2 (15.6) about four times. The X1 sinks alone do not set the floor, and the earlier
+reading that the row is out of reach did not follow from these figures. The bench now also
+lists each op-amp's own five largest devices, X sinks left out. At ff_hot OTA_c's are its pair
+(3.94 each), its folding sinks (3.46 each) and a pMOS load (3.17), and OTA_f's are its pair
+(4.04 each), its folding sinks (3.48 each) and a pMOS load (2.81).
+
+`make floor` writes the page "Noise floor" from the model bench's runs at every corner (`make
+records`, here run as `signoff sim signoff/atrpga.toml model --corner X --out build/records/X`
+at commit e00cad2, circuit of 5a24afb) and the gm/ID tables. For each contributor it gives the
+lowest figure that a change inside its own block reaches at its present current, with the
+equation and the assumptions. Its conclusions, at ff_hot unless named:
+
+* The X1 sinks' degeneration can grow by a factor of 1.62 if their output conductance is
+  cancelled (bounded at ss_hot, where the device is left 2 UT). The sinks go from 31.8 to 28.1.
+* Cancellation alone does most for OTA_c because it lowers OTA_c's noise gain. A noiseless
+  -6 kOhm across X1p and X1n takes OTA_c from 10.9 to 6.0 in the model, as in the transistor
+  experiment of the design review (R20), but the model's total falls only to 37.6 against that
+  experiment's 36.4 (33.1 against 31.8 at tt). The difference is not traced.
+* Inside the op-amps, a pair twice as wide and folding sinks degenerated down to their VDSAT at
+  ss_hot lower OTA_c's gate-referred noise by only 0.5 dB (5.47 to 5.17 nV/rtHz) and OTA_f's by
+  the same. Their pMOS loads, next in the lists above, are not in the floor.
+* More degeneration of the X2 sinks raises OTA_f's noise gain by more than it saves, so its best
+  factor is 1 (none added).
+* With every lever at once the floor is 30.5 at tt, 27.8 at ss_cold, 31.1 at ss_hot, 30.9 at
+  ff_cold and 34.8 at ff_hot. The row comes within reach at ff_hot only if the cancellation is
+  noiseless and tracks the sinks to a quarter of their conductance over the corners.
+* Rin1 cannot buy the rest: RA is only 0.2 kOhm of Rin1, so even with RA at zero ff_hot stays
+  above 35 from the present design. A Rin2 that lowers the floor by 1 nV/rtHz costs 1.06 to
+  1.25 mA, against 0.011 mA left at tt.
+
+The model also prints the feedback factor's zero and the loop crossing at c = 4 beside its pole.
+At the five corners the pole lies at 22.7 to 25.9 MHz and the zero at 66 to 120 MHz. The model's
+crossing (loaded op-amp gain times beta) is 20.2 MHz at tt, 10.8 at ss_hot and 32.4 at ff_cold,
+so the pole lies below the crossing only at ff_cold. The 28 to 32 MHz crossing given for c = 4
+in the design review (R19) is not reproduced by the model, and the pm bench was not rerun to
+settle it.
