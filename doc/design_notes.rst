@@ -1457,7 +1457,7 @@ equation and the assumptions. Its conclusions, at ff_hot unless named:
   noiseless and tracks the sinks to a quarter of their conductance over the corners.
 * Rin1 cannot buy the rest: RA is only 0.2 kOhm of Rin1, so even with RA at zero ff_hot stays
   above 35 from the present design. A Rin2 that lowers the floor by 1 nV/rtHz costs 1.06 to
-  1.25 mA, against 0.011 mA left at tt.
+  1.48 mA, against 0.011 mA left at tt.
 
 The model also prints the feedback factor's zero and the loop crossing at c = 4 beside its pole.
 At the five corners the pole lies at 22.7 to 25.9 MHz and the zero at 66 to 120 MHz. The model's
