@@ -18,6 +18,7 @@ SETTLE_STEP = 3e-6
 TONE_HZ = 1e6
 FUNCTION_TONE = 0.030
 HD3_WINDOW = (3e-6, 7e-6)
+HD3_LOW_TONES = (("100k", 100e3, (2e-6, 12e-6)), ("1m", 1e6, (2e-6, 4e-6)))
 NOISE_HZ = 1e6
 NOISE_BAND = 0.02e6
 NOISE_TOP = 5
@@ -387,6 +388,15 @@ def hd3(folder):
     figure("hd3_dbc", measure.harmonic_dbc(traces["time"], output, TONE_HZ, *HD3_WINDOW), "dBc")
 
 
+def hd3_low(folder):
+    for label, frequency, window in HD3_LOW_TONES:
+        traces = read(folder / f"hd3_low_{label}.raw", ["time", "v(outp)", "v(outn)"])
+        output = differential(traces)
+        amplitude = measure.tone(traces["time"], output, frequency, *window)[0]
+        figure(f"out_c0_{label}_vppd", 2 * amplitude, "V")
+        figure(f"hd3_c0_{label}_dbc", measure.harmonic_dbc(traces["time"], output, frequency, *window), "dBc")
+
+
 PM_PAIRS = {
     # name: (driver p, driver n, load p, load n, probe p, probe n, modes)
     "o1": ("v(xdut_o1pd)", "v(xdut_o1nd)", "v(xdut_o1p)", "v(xdut_o1n)", "i(vp1p)", "i(vp1n)", ("dm", "cm")),
@@ -436,7 +446,7 @@ def pm(folder):
 
 
 BENCHES = {"gain": gain, "bw": bw, "function": function, "settle": settle, "lvyield": lvyield,
-           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3, "pm": pm}
+           "noise": noise, "idd": idd, "startup": startup, "hd3": hd3, "hd3_low": hd3_low, "pm": pm}
 
 
 def main(argv=None):

@@ -234,3 +234,36 @@ def test_block_shares_add_up():
     assert found == pytest.approx(shares)
     with pytest.raises(measure.MeasureError):
         post.block_shares(traces, window, 1.1 * sum(shares.values()))
+
+
+# distortion at the lowest code
+
+def test_hd3_low_of_known_tones(tmp_path, capsys):
+    status, found, _ = run_post("hd3_low", simulate(tmp_path, "hd3_low_waves.sp"), capsys)
+    assert status == 0
+    assert found["out_c0_100k_vppd"] == pytest.approx(0.4, rel=1e-3)
+    assert found["out_c0_1m_vppd"] == pytest.approx(0.4, rel=1e-3)
+    assert found["hd3_c0_100k_dbc"] == pytest.approx(-44.0, abs=0.1)
+    assert found["hd3_c0_1m_dbc"] == pytest.approx(-56.0, abs=0.1)
+
+
+def test_hd3_low_keeps_each_tone_to_its_own_file(tmp_path, capsys):
+    status, found, _ = run_post("hd3_low", simulate(tmp_path, "hd3_low_waves.sp", hd3_100k=-58, hd3_1m=-41,
+                                                    amp=0.1), capsys)
+    assert status == 0
+    assert found["out_c0_100k_vppd"] == pytest.approx(0.2, rel=1e-3)
+    assert found["hd3_c0_100k_dbc"] == pytest.approx(-58.0, abs=0.1)
+    assert found["hd3_c0_1m_dbc"] == pytest.approx(-41.0, abs=0.1)
+
+
+@pytest.mark.parametrize("damage", ["missing", "garbled"])
+def test_hd3_low_without_a_readable_tone_fails(tmp_path, capsys, damage):
+    folder = simulate(tmp_path, "hd3_low_waves.sp")
+    if damage == "missing":
+        (folder / "hd3_low_1m.raw").unlink()
+    else:
+        shutil.copy(CASES / "garbled.raw", folder / "hd3_low_1m.raw")
+    status, found, error = run_post("hd3_low", folder, capsys)
+    assert status != 0
+    assert "hd3_c0_1m_dbc" not in found
+    assert error
