@@ -1474,3 +1474,7 @@ OTA_f still needs class-AB control at a lower quiescent current, without the cap
 before hd3_low_1m can hold, because its class-A sink limits HD3 at 1 MHz to about -50 dBc.
 OTA_c's change costs 8.9 uA at tt, over the 5 uA allowed for this work, so its quiescent
 current must also come down.
+With OTA_c's change alone (commit 4a12440, schematic) hd3_low gives -59.1 dBc at 100 kHz and
+-44.5 at 1 MHz at tt, and -59.4 and -39.4 at ss_cold. The 1 MHz figures are worse than the
+unchanged design's (-49.5 and -44.0), so that row is open until OTA_f's output stage is class AB
+as well, which gave -53.6 at tt with the first OTA_f version.
