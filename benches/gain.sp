@@ -8,8 +8,8 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
-* KLU suits this size.
-.option klu
+* The default solver: with KLU the transient operating point failed at 13 of the 15 codes at
+* ff_hot, 1.08 V.
 
 .control
 set num_threads=1

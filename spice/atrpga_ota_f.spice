@@ -110,10 +110,10 @@ xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 
 * 139 uA at VDS = VDD/10. An nfet_01v8_lvt near weak inversion (0.35 uA/um) over about 35 mV of res_high_po
 * makes about 0.8 x 2qI in the kit's noise model, against 2.2 x 2qI for the plain nfet_01v8 sink.
 * W = 400 um keeps the gate small enough for the input CMFB to pull xg back within 5 us of enable at ff_hot.
-xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
-xr15p s15p vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
-xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=400 l=1 nf=20 ad=58 as=63.8 pd=405.8 ps=446.38
-xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=3.6
+xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xr15p s15p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.7
+xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
+xr15n s15n vss vss sky130_fd_pr__res_high_po w=5.73 l=2.7
 
 * Bias generation
 xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
