@@ -113,18 +113,18 @@ xmb1 vbn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=
 xmb2 vbn vbn sb2 vss sky130_fd_pr__nfet_01v8 w=8 l=4 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xrb2 sb2 vss vss sky130_fd_pr__res_high_po w=1 l=18
 * Source of the cascode bias at an eighth of the pg density (VDSAT 0.07 to 0.1 V), because a pg copy
-* needs 0.16 to 0.23 V and vcn leaves it less at ss and at ff_hot, 1.08 V. xmb3 is five times the diode,
-* not four, for the narrow xmb9 and xmb3's lower VDS.
-xmb9 vbc vbn sb9 vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrb9 sb9 vss vss sky130_fd_pr__res_high_po w=1 l=72
-xmb10 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+* needs 0.16 to 0.23 V and vcn leaves it less at ss and at ff_hot, 1.08 V. Its diode runs at Iu/8
+* (twice xmb2's length at a quarter of its width) to keep the supply current within 3 uA of a pg copy.
+xmb9 vbc vbn sb9 vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrb9 sb9 vss vss sky130_fd_pr__res_high_po w=1 l=144
+xmb10 vbc vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=20 l=2 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 xmb3 vcn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 * Cascode replica at the cascodes' density, so rcn sits at the folding-node level
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
 * Folding-sink replica with its degeneration, at 2 Iu (xmb4 and xmrep). At 1.5 times the diode's
 * width per current it sits in its linear region, so its drain follows the sinks' VDSAT over the
-* corners; xrm adds the sinks' margin (about 120 mV at 2 Iu). At 1.12 times it slid into saturation.
-xrm rcn dr3 vss sky130_fd_pr__res_high_po w=1 l=18
+* corners; xrm adds the sinks' margin (about 100 mV at 2 Iu). At 1.12 times it slid into saturation.
+xrm rcn dr3 vss sky130_fd_pr__res_high_po w=1 l=15
 xm3r dr3 vbn sr3 vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xr3r sr3 vss vss sky130_fd_pr__res_high_po w=2 l=18
 * Diode of the pMOS loads, 1 Iu at a quarter of their width

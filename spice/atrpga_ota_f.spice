@@ -107,9 +107,10 @@ xm14 xg dci vdd vdd sky130_fd_pr__pfet_01v8_lvt w=64 l=2 nf=16 ad=9.28 as=10.44 
 * X sinks
 * The sink drains and the output common-mode sense have their own ports, joined to xp/xn
 * and yp/yn by the top level, so that a testbench can open each CMFB loop at a port.
-* 139 uA at VDS = VDD/10. An nfet_01v8_lvt near weak inversion (0.35 uA/um) over about 35 mV of res_high_po
-* makes about 0.8 x 2qI in the kit's noise model, against 2.2 x 2qI for the plain nfet_01v8 sink.
-* W = 400 um keeps the gate small enough for the input CMFB to pull xg back within 5 us of enable at ff_hot.
+* 139 uA with VDD/10 across sink and resistor. An nfet_01v8_lvt in weak inversion (0.23 uA/um) over about
+* 26 mV of res_high_po makes 0.8 to 0.9 x 2qI in the kit's noise model (0.93 at 20 mV, 0.79 at 30 mV in a
+* single-device check), against 2.2 x 2qI for the plain nfet_01v8 sink. At W = 400 um over 35 mV the sinks sat 1 to 5 mV below their VDSAT at ff_hot.
+* The gate is the input CMFB's load after enable, so its width bounds the start-up time (startup bench).
 xm15p sinkp xg s15p vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
 xr15p s15p vss vss sky130_fd_pr__res_high_po w=5.73 l=2.7
 xm15n sinkn xg s15n vss sky130_fd_pr__nfet_01v8_lvt w=600 l=1 nf=30 ad=87 as=92.8 pd=608.7 ps=649.28
