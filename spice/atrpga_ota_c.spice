@@ -123,8 +123,8 @@ xmb3 vcn vbc vdd vdd sky130_fd_pr__pfet_01v8_lvt w=200 l=2 nf=40 ad=29 as=30.45 
 xmb4 vcn vcn rcn vss sky130_fd_pr__nfet_01v8_lvt w=4.25 l=0.5 nf=1 ad=1.232 as=1.232 pd=9.08 ps=9.08
 * Folding-sink replica with its degeneration, at 2 Iu (xmb4 and xmrep). At 1.5 times the diode's
 * width per current it sits in its linear region, so its drain follows the sinks' VDSAT over the
-* corners; xrm adds the sinks' margin (about 100 mV at 2 Iu). At 1.12 times it slid into saturation.
-xrm rcn dr3 vss sky130_fd_pr__res_high_po w=1 l=15
+* corners; xrm adds the sinks' margin (about 85 mV at 2 Iu). At 1.12 times it slid into saturation.
+xrm rcn dr3 vss sky130_fd_pr__res_high_po w=1 l=13
 xm3r dr3 vbn sr3 vss sky130_fd_pr__nfet_01v8 w=24 l=4 nf=2 ad=3.48 as=6.96 pd=24.58 ps=49.16
 xr3r sr3 vss vss sky130_fd_pr__res_high_po w=2 l=18
 * Diode of the pMOS loads, 1 Iu at a quarter of their width
