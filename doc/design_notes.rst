@@ -1406,3 +1406,88 @@ Two figures of the records fail as model figures:
   below the 0.7 MHz corner of its gate coupling, so a DC transfer at code 0 (0.8 V of input for
   0.2 V out) runs it out of current, which a 1 MHz tone would not. The DC transfer does not
   represent code 0.
+
+Cascode bias at fast devices and 1.08 V
+---------------------------------------
+
+Trace. With the landed design the gain bench found no operating point at ff_hot and 1.08 V:
+under KLU the transient operating point stopped with a timestep too small at 13 of the 15
+codes. The gain bench now uses the default solver. A scratch operating-point deck on the
+default solver (schematic, ff_hot, 1.08 V, codes 0 and 14) showed the following in OTA_c:
+
+* The vcn source xmb3 (a pg copy, W 20 L 2) at VDS 215 mV against VDSAT 231 mV (-15.5 mV).
+  The gain bench gave -3.4 mV at ss_cold and -1.9 mV at ss_hot for it.
+* The folding sinks xm3p/xm3n at VDS 218 mV against VDSAT 216 mV (+2.0 mV at code 0,
+  +0.5 mV at code 14), their output resistance 4.9 kOhm against 9.1 kOhm at 1.32 V (OTA_c's
+  open-loop bench, code 0). The folding level is Iu Rcn, a fixed fraction of VDD, while the
+  sinks' VDSAT is highest at ff_hot (0.22 V, as at ss_hot).
+* The pair (+100 mV), the cascodes xm4 (+494 mV), the loads xm5 (+100 mV) and the output
+  pMOS xm7 (+480 mV) kept their margins.
+
+OTA_c's open-loop bench at ff_hot, code 0, gave a loop gain of 42.3 at 1.08 V against 73.4 at
+1.32 V (first stage 138 against 160). The function bench at ff_hot and 1.08 V gave 2.08 dB
+(code 0 at -14.08 dB, 2.03 dB below nominal). OTA_f's X2 sinks xm15p/xm15n sat at VDS 73 mV
+against VDSAT 77 mV there.
+
+Fix. vcn now comes from a replica of the folding sink in series with a replica of the cascode.
+The sink replica xm3r (nfet_01v8, L 4, gate on vbn, with xr3r for the degeneration) carries
+2 Iu, the cascode replica's and the input-CMFB replica's, at 1.5 times the diode's width per
+current, so it sits in its linear region and its drain follows the sinks' VDSAT and
+degeneration drop over the corners. The resistor xrm above it adds the sinks' margin, and the
+cascode replica xmb4 at the cascodes' density puts rcn, where xmrep's drain stays, at the
+folding-node level. xm3r is meant to be in its linear region and shows a negative margin
+(about -70 to -87 mV) in the headroom lines, so a saturation check must leave it out by name.
+The source xmb3 is fed from its own pMOS diode xmb10 at an eighth of the pg density (VDSAT
+0.07 to 0.11 V), which an nMOS copy xmb9 from vbn biases at Iu/8. A first cut with xm3r at
+1.12 times the diode's width slid into saturation at ff_hot, 1.32 V, and lifted the folding
+nodes to 0.53 V, leaving the pair 80 mV short of saturation (attempt 1 of 3). OTA_f's vcn
+source keeps at least 5 mV of margin at every corner at 1.08 V and was left as it is. Each X2
+sink of OTA_f is now W 600 um over a shorter resistor (about 26 mV), for a VDSAT below its VDS
+at every corner.
+
+Figures at commit 0ef56d3 (xrm of 15 um), all schematic, `signoff sim signoff/atrpga.toml
+BENCH --corner CORNER --schematic`:
+
+=======================  ==========================  ===========================
+figure                   before                      after
+=======================  ==========================  ===========================
+function, ff_hot 1.08 V  2.08 dB                     1.75 dB
+step error, ff_hot 1.08  no operating point          0.181 dB
+step error, x_ff_hot_low 0.393 dB (extracted)        0.181 dB
+step error, ss_hot       0.136 dB                    0.081 dB
+OTA_c vcn source margin  -15.5 mV (ff_hot 1.08 V)    +65 mV (ff_hot 1.08 V)
+OTA_c sink margin        +0.5 mV (ff_hot 1.08 V)     +35 to +84 mV, every corner
+OTA_f X2 sink margin     -4.6 mV (ff_hot 1.08 V)     +8 mV (ff_hot 1.08 V), +17 mV
+=======================  ==========================  ===========================
+
+The function row at 1.08 V gave 1.36 dB at ss_cold, 1.62 dB at ss_hot and 1.75 dB at ff_hot,
+and the step error at 1.08 V 0.046 to 0.181 dB at every corner. settle at ff_hot and 1.08 V
+gave 0.071 us up and 0.492 us down, with 17.7 mV of common-mode excursion, and startup 5.71 us
+at ss_cold and 2.70 us at ff_hot.
+
+Four figures are worse at that commit (attempt 2 of 3). OTA_c's loop gain at ff_hot (core
+bench) fell to 56.8 against the row's 60 and 73.4 before, because the higher folding level at
+1.32 V leaves the pair only 37 mV of margin. Noise at ff_hot rose from 38.60 to 38.99 nV/rtHz,
+the supply current at tt from 3.1761 to 3.1917 mA, and bw_ratio from 1.221 to 1.272 at ss_hot
+and from 1.213 to 1.270 at ff_hot, although bw_min at ss_hot rose from 10.02 to 10.71 MHz.
+
+The margin resistor xrm sets the folding level, and with it the trade between the pair at
+ff_hot and 1.32 V and the sinks at 1.08 V (attempt 3 of 3). Its drop follows Iu, so the level
+rises with VDD. Schematic runs at ff_hot:
+
+=========  ===================  =======================  ===========  ==============  ========
+xrm        ota_c_loop_gain      step error, 1.08 V       noise        supply at tt    sinks,
+                                                         (nV/rtHz)    (mA)            ss_hot
+=========  ===================  =======================  ===========  ==============  ========
+15 um      56.8                 0.181 dB                 38.99        3.1917          +35 mV
+13 um      63.1                 0.216 dB                 38.80        3.1827          not run
+10 um      70.4                 0.336 dB                 38.61        3.1636          +9 mV
+landed     73.4                 no operating point       38.60        3.1761          +16 mV
+=========  ===================  =======================  ===========  ==============  ========
+
+13 um is kept (commit 4ab0da9): both rows are met and noise rises by 0.2 nV/rtHz, but the
+supply current at tt is 6.6 uA above the landed design's, and at 13 um only the ff_hot runs
+above were made. At 13 um and ff_hot the pair keeps 52 mV at 1.32 V and 68 mV at 1.08 V, and
+the folding sinks 68 and 35 mV (gain bench, code 14). A margin that does not scale with VDD,
+for example from a denser cascode replica, with xmrep held at the folding level on its own
+node, is the next thing to try.
