@@ -8,8 +8,7 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0
 vinn sn cm dc 0
 
-* KLU suits this size.
-.option klu
+* The default solver: with KLU the transient operating point failed at ff_hot, 1.08 V
 
 .control
 set num_threads=1

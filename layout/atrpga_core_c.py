@@ -354,7 +354,10 @@ OTA_MOS = {
     "m9pn": ("nfet_01v8_lvt", 4, 1, 2),
     "m11": ("nfet_01v8_lvt", 10, 2, 8),
     "mb4": ("nfet_01v8_lvt", 4.25, 0.5, 1),
-    "mb8": ("nfet_01v8_lvt", 4, 0.5, 2),
+    "m3r": ("nfet_01v8", 12, 4, 2),
+    "mb9": ("nfet_01v8", 2, 8, 1),
+    "mdiode": ("nfet_01v8_lvt", 1, 0.5, 1),
+    "msub": ("nfet_01v8_lvt", 2, 0.5, 1),
     "enable_n": ("nfet_01v8", 1, 0.15, 1),
     "m1": ("pfet_01v8_lvt", 5, 0.5, 55),
     "m1_dummy": ("pfet_01v8_lvt", 5, 0.5, 4),
@@ -365,6 +368,9 @@ OTA_MOS = {
     "m10pn": ("pfet_01v8_lvt", 4, 1, 4),
     "mrep": ("pfet_01v8_lvt", 5.288, 0.5, 13),
     "mbias": ("pfet_01v8_lvt", 5, 2, 4),
+    "mb3": ("pfet_01v8_lvt", 5, 2, 40),
+    "m7r": ("pfet_01v8_lvt", 5, 0.5, 1),
+    "mfeed": ("pfet_01v8_lvt", 7.5, 2, 1),
     "m13": ("pfet_01v8_lvt", 4, 2, 16),
     "enable_p": ("pfet_01v8", 1, 0.15, 1),
 }
@@ -374,10 +380,11 @@ OTA_RESISTORS = {
     "r3": ("res_high_po_5p73", 21.5, 18, [("xr3p", 1), ("xr3n", 1)]),
     "r15": ("res_high_po_0p69", 5, 7.5, [(None, 1)] + [(name, 1) for name in
                                           ["xr15p", "xr15n", "xr15n", "xr15p"] * 2] + [(None, 1)]),
-    "rbo": ("res_high_po_0p35", 0.35, 30, [("xrbp", 5), ("xrbn", 5)]),
+    "rs7": ("res_high_po_0p35", 0.35, 10, [("xrsp7", 1), ("xrsn7", 1)]),
     "rs": ("res_high_po_0p35", 0.35, 25, [("xrsp", 6), ("xrsn", 6)]),
-    "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
-    "rcn": ("res_high_po_0p69", 1, 11, [("xrcn", 4)]),
+    "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1), ("xrb9", 8)]),
+    "rm": ("res_high_po_0p69", 1, 13, [("xrm", 1)]),
+    "r3r": ("res_high_po_0p69", 2, 18, [("xr3r", 1)]),
     "rct": ("res_high_po_0p69", 1, 15, [("xrct", 1)]),
     "rz": ("res_high_po_0p69", 1, 8, [("xrzp", 1), ("xrzn", 1)]),
 }
@@ -386,14 +393,16 @@ OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}
 
 OTA_ROWS = [
     [("cac", "xcacp"), ("cac", "xcacn"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
-    [("r15", None), ("r3", None), ("rb", None), ("rct", None), ("rcn", None), ("rz", None), ("rbo", None),
-     ("rs", None)],
+    [("r15", None), ("r3", None), ("rb", None), ("rct", None), ("rm", None), ("r3r", None), ("rz", None),
+     ("rs7", None), ("rs", None)],
     [("m15_dummy", "dummy_n"), ("m15", "xm15p"), ("m15", "xm15n"), ("m15", "xm15n"), ("m15", "xm15p"),
      ("m15_dummy", "dummy_n")],
     [("m3", "xm3p"), ("m3_trim", "xm3pt"), ("mb2", "xmb2"), ("mb2", "xmb6"), ("m3_trim", "xm3nt"), ("m3", "xm3n")],
     [("m4", "xm4p"), ("m4", "xm4n"), ("mb4", "xmb4"), ("m9c", "xm9c"), ("m9", "xm9"), ("m9pn", "xm9p"),
-     ("m9pn", "xm9n"), ("m11", "xm11"), ("m11", "xm12"), ("m8", "xm8p"), ("m8", "xm8n"), ("mb8", "xmb8")]
-    + [("enable_n", name) for name in ["xme_vbn", "xme_vcn", "xme_vbo", "xme_xg", "xme_tail", "xme_sref"]],
+     ("m9pn", "xm9n"), ("m11", "xm11"), ("m11", "xm12"), ("m8", "xm8p"), ("m8", "xm8n")]
+    + [("enable_n", name) for name in ["xme_vbn", "xme_vcn", "xme_xg", "xme_tail", "xme_sref"]],
+    [("mdiode", "xmdp"), ("mdiode", "xmdn"), ("msub", "xmsp"), ("msub", "xmsn"), ("mdiode", "xm8rp"),
+     ("mdiode", "xm8rn"), ("mb9", "xmb9"), ("m3r", "xm3r")],
     [("m1_dummy", "dummy_p"), ("m1", "xm1p_0"), ("m1", "xm1n_0"), ("m1", "xm1n_1"), ("m1", "xm1p_1"),
      ("m1_dummy", "dummy_p")],
     [("m1_dummy", "dummy_p"), ("m1", "xm1n_0"), ("m1", "xm1p_0"), ("m1", "xm1p_1"), ("m1", "xm1n_1"),
@@ -405,8 +414,9 @@ OTA_ROWS = [
     [("m5", "xm5n"), ("m5", "xm5p")],
     [("m7", "xm7p"), ("m5", "xmb5"), ("m7", "xm7n")],
     [("m10", "xm10"), ("m10pn", "xm10p"), ("m10pn", "xm10n"), ("m13", "xm13"), ("m13", "xm14"),
-     ("mrep", "xmrep"), ("mbias", "xmrepb"), ("mbias", "xmb1"), ("mbias", "xmb3"), ("mbias", "xmb7")]
-    + [("enable_p", name) for name in ["xme_ap", "xme_an", "xme_dcm", "xme_dci"]],
+     ("mrep", "xmrep"), ("mbias", "xmrepb"), ("mbias", "xmb1"), ("mbias", "xmb10")]
+    + [("enable_p", name) for name in ["xme_vbc", "xme_ap", "xme_an", "xme_dcm", "xme_dci"]],
+    [("m7r", "xm7rp"), ("m7r", "xm7rn"), ("mfeed", "xmfp"), ("mfeed", "xmfn"), ("mb3", "xmb3")],
 ]
 
 RISER_PITCH = 0.9
