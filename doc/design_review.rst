@@ -4,7 +4,10 @@ Design review
 The plan was reviewed against the specification before design work started, by hand
 arithmetic on the kit's model cards; nothing was simulated for the review itself. A second
 reading of the plan later added case S1, and a reading of the first cut (netlists, benches,
-measurement code and notes, with a device-level noise check of the sinks) added R9 to R15.
+measurement code and notes, with a device-level noise check of the sinks) added R9 to R15. A
+reading of the design with every corner closed and the coarse core drawn (netlists, benches,
+measurement code, notes and the logs of a whole clean-clone sign-off run, with three decks of
+its own for R17) added R16 to R20.
 Each finding below is a failing case that the plan
 was changed for, with the bench or run of this project that covers it. A bench named here
 runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
@@ -146,3 +149,56 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
      - The Liberty path comes from $PDK_ROOT through the Makefile, and the drivers are
        SystemVerilog in rtl/.
      - .ci/run on a clean clone
+   * - R16
+     - Fast devices at 70 C and 1.08 V: OTA_c's vcn came from a pg copy (xmb3) with too little
+       VDS, and the folding level was a fixed fraction of VDD, so at ff_hot and 1.08 V the
+       folding sinks sat at their VDSAT and OTA_c's loop gain at c = 0 fell from about 23 to 9.
+       Code 0 read 2.13 dB low in the settle run, no row judged that operating point, and the
+       crossing with low passives gave 0.393 dB of step error.
+     - fails function and step_error at 1.08 V with fast devices
+     - vcn and the folding level from a replica of the folding sink with its degeneration,
+       kept in its linear region so its drain follows the sinks' VDSAT, plus a margin
+       resistor, fed by a low-VDSAT pMOS source; function and step_error judged at 1.08 V at
+       every corner as rows of the project's own.
+     - function and gain benches at 1.08 V, every corner (function_low_vdd,
+       step_error_low_vdd); saturation bench; make crossings
+   * - R17
+     - Below about 0.7 MHz OTA_c's class-AB nMOS held its quiescent current, because its gate
+       followed the pMOS gate only through a capacitor, and OTA_f's output was class A. At
+       code 0 with 0.4 Vppd out a deck of the reading gave HD3 of -40.1 dBc at 100 kHz, tt,
+       and no bench looked at low codes at full scale.
+     - a converter behind the IP sees -40 dBc at the codes meant for large inputs
+     - OTA_c: a replica of each output pMOS steers current out of the nMOS gate node, whose
+       diode is a replica of the output nMOS, so the push-pull action holds down to DC; the
+       quiescent current is set by device ratios inside the supply row. OTA_f: see the design
+       notes, "Output stages at the lowest code". HD3 at code 0, 0.4 Vppd, 100 kHz and 1 MHz,
+       judged at every corner.
+     - hd3_low bench, every corner (hd3_low_100k, hd3_low_1m); hd3 bench at +16 dB;
+       idd bench
+   * - R18
+     - The gain bench printed VDS - VDSAT of the OTA devices at code 14 (-19 mV at the ss
+       corners, -1 mV at ff_hot) and no row read it; the banks, rtoi, vref and code 0 were
+       never looked at.
+     - a device leaves saturation at a corner and nothing fails
+     - A saturation bench and row of the project's own over every block at codes 0 and 14,
+       at 1.08, 1.2 and 1.32 V with each corner's devices; switches and triode devices listed
+       in benches/triode.txt with their reasons. It found the pMOS pairs of rtoi and vref in
+       triode at ff_hot and 1.08 V, fixed by lower-VGS mirror loads.
+     - saturation bench, every corner at three supplies (saturation)
+   * - R19
+     - The Cfb comments of rnet_c's n side and of rnet_f gave false values and an instruction
+       that was never carried out; the beta pole at c = 4 that Cfb1 leaves under the loop
+       crossing was no design figure.
+     - a designer following the comment sizes the capacitor wrongly and loses bandwidth
+     - Comments give the chosen values and their reasons; the model prints the beta pole,
+       its zero and the loop crossing at c = 4.
+     - reading; model bench (beta_pole_mhz_c4)
+   * - R20
+     - The pending analysis of the noise row named the X1 sinks as the floor, while the
+       op-amps and stage 2 held about four times their noise budget, and the noise bench's
+       top-five lists showed the X sinks rather than each op-amp's own devices.
+     - the noise row could not stand as out of reach on that analysis
+     - The analysis corrected in the pending list and the design notes; the noise bench lists
+       each op-amp's own five largest devices; the floor of every contributor at its present
+       current, and the supply a lower figure would cost, computed from the model.
+     - noise bench; make floor (doc/noise_floor.rst)

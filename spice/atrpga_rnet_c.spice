@@ -34,8 +34,9 @@ xmfb0p_1 fb0p ena x1p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as
 * Cfb1, 170 fF (142 to 184 fF over the corners, model bench)
 * Not CX/4: CX is 3.9 to 4.9 pF with the network's own capacitance, and Cfb1 also sets a signal
 * pole with the 10.8k base resistor, which CX/4 (about 1 pF) would put near 14 MHz. The price is a
-* beta pole at c = 4 of 23 to 26 MHz, under the 28 to 32 MHz loop crossing, which holds the least
-* margin and bw_min at codes 12 to 14. Sized together with OTA_c's 1.6 pF Miller capacitors.
+* beta pole at c = 4 of 23 to 26 MHz (model bench). The coarse loop crosses near it at c = 4, at
+* 32 MHz at ff_cold (pm bench) and 11 to 20 MHz at the other corners (model bench), so it costs
+* margin and bandwidth at codes 12 to 14. Sized together with OTA_c's 1.6 pF Miller capacitors.
 * Its bottom plate (c1) is placed on the output to keep its substrate capacitance off X.
 xcfb1p x1p o1p sky130_fd_pr__cap_mim_m3_1 w=9 l=9
 
