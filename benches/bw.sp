@@ -8,8 +8,7 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
-* KLU suits this size.
-.option klu
+* The default solver: with KLU the transient operating point at 1.08 V failed at ss_cold.
 
 .control
 set num_threads=1

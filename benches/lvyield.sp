@@ -16,9 +16,9 @@ venable enable 0 dc {vdd}
 
 * At 1.08 V the operating point comes from a short transient from the bias state, as in the
 * AC benches (benches/op_low_vdd.spi): Newton and gmin stepping took about 7300 iterations
-* here under mismatch. KLU suits this size. The idle output is flat to 1 uV from the operating
-* point on, so 1.5 us of transient shows the settled values.
-.option klu
+* here under mismatch. The idle output is flat to 1 uV from the operating point on, so 1.5 us of
+* transient shows the settled values. The default solver: with KLU the transient operating point
+* at 1.08 V failed (bw, ss_cold).
 
 .control
 set num_threads=1

@@ -34,8 +34,7 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
-* KLU suits this size.
-.option klu
+* The default solver: with KLU the transient operating point at 1.08 V failed (bw, ss_cold).
 
 .control
 set num_threads=1
