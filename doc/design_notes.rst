@@ -1303,7 +1303,6 @@ run time                                   51 s wall, 50 s user, 10 s system
 
 The one conb_1 drives every tied-low decoder input, where the SPICE ties them to vss, and the
 comparison reads its outputs as the rails. Fill and tap cells are left out of it.
-=======
 Model of the bandwidth
 ----------------------
 
@@ -1442,7 +1441,6 @@ lowers VGS by about 50 mV. At ff_hot and 1.08 V the pairs keep +45.5 mV (rtoi) a
 (vref), and the VDD/2 buffer's loop gain rises from 18.5 to 31.3 dB because its pair no longer
 sits in triode, with 84 degrees of margin at a 1.65 MHz crossing (the pm deck's reference loops
 at code 14, ff_hot, 1.08 V, schematic). The R-to-I loop keeps 31.7 dB and 87 degrees.
-=======
 Noise analysis, corrected
 -------------------------
 
@@ -1501,7 +1499,6 @@ crossing (loaded op-amp gain times beta) is 20.2 MHz at tt, 10.8 at ss_hot and 3
 so the pole lies below the crossing only at ff_cold. The 28 to 32 MHz crossing given for c = 4
 in the design review (R19) is not reproduced by the model, and the pm bench was not rerun to
 settle it.
-=======
 Output stages at the lowest code
 --------------------------------
 
@@ -1573,7 +1570,6 @@ With OTA_c's change alone (commit 4a12440, schematic) hd3_low gives -59.1 dBc at
 -44.5 at 1 MHz at tt, and -59.4 and -39.4 at ss_cold. The 1 MHz figures are worse than the
 unchanged design's (-49.5 and -44.0), so that row is open until OTA_f's output stage is class AB
 as well, which gave -53.6 at tt with the first OTA_f version.
-=======
 Cascode bias at fast devices and 1.08 V
 ---------------------------------------
 
