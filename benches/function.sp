@@ -14,9 +14,8 @@ vcode2 code2 0 pwl(0 0 6.0000u 0 6.0002u {vdd} 12.0000u {vdd} 12.0002u 0 18.0000
 vcode3 code3 0 pwl(0 0 12.0000u 0 12.0002u {vdd})
 venable enable 0 dc {vdd}
 
-* KLU suits this size: the same figures as the default solver, in about 30 % less time
-* (doc/design_notes.rst, "Run time of the benches")
-.option klu
+* The default solver: with KLU the transient's initial point failed at 1.08 V with the
+* replica-biased op-amps (settle, ss_cold and every crossing)
 
 .control
 set num_threads=1
