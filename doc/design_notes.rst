@@ -1654,3 +1654,36 @@ above were made. At 13 um and ff_hot the pair keeps 52 mV at 1.32 V and 68 mV at
 the folding sinks 68 and 35 mV (gain bench, code 14). A margin that does not scale with VDD,
 for example from a denser cascode replica, with xmrep held at the folding level on its own
 node, is the next thing to try.
+
+OTA_c redrawn, and the merged op-amp
+------------------------------------
+
+OTA_c carries both changes: the cascode bias from the folding-sink replica ("Cascode bias at
+fast devices and 1.08 V") and the class-AB control to DC ("Output stages at the lowest code").
+With both, the idd bench gave 3.203 mA at tt (schematic), over the 3.2 mA row, because the
+bias cost 6.6 uA and the class-AB control 8.9 uA. The control's pg copy went from 7.5 to 7 um,
+which sets the output quiescent current near 8 Iu instead of 8.5, and the idd bench then gave
+3.184 mA (OTA_c 0.844 mA against 0.850 before both changes, OTA_f 0.3805, rtoi 0.0440).
+
+The layout script draws the new devices in two more rows (the class-AB control and the bias
+replica), the 40-finger cascode-bias source, and the new resistors (rb with xrb9 as eight
+segments, the margin resistor, the replica's degeneration, the mirror's degeneration); the
+AC-coupling resistors, vbo's bias and xrcn are gone. `signoff run signoff/atrpga_core.toml
+--only drc,lvs` gave zero DRC errors in both decks and an LVS match for both cells. With the
+redrawn OTA_c extracted the X rows read, per corner run of `signoff sim`: bw_min 11.24 MHz at
+ss_hot (10.4 before), bw_ratio 1.291 at ss_hot and 1.337 at ff_hot (1.30 before, limit 1.35),
+ota_c_loop_gain 144.7 at ff_hot, and phase margin 55.5 degrees at ff_cold, coarse signal loop
+at codes 6 to 8 (58.2 before, limit 55). The lower output quiescent current and the class-AB
+control's gate node both move OTA_c's second pole down, so codes 6 to 8, where the coarse loop
+crosses near 54 MHz, now hold the least margin.
+
+Operating points at 1.08 V without KLU
+--------------------------------------
+
+With the replica-biased op-amps the transient operating point at 1.08 V failed with KLU in the
+gain bench at ff_hot (13 of 15 codes), the bw bench at ss_cold, the saturation bench at ff_hot,
+and the settle bench's initial point at ss_cold and at every crossing. The same decks on the
+default solver converge and give their figures (bw at ss_cold: 15.1 MHz, ratio 1.244; settle at
+ss_cold, 1.08 V: 0.097 us, down 0.128 us). Every bench that finds its point at 1.08 V now runs on
+the default solver (gain, bw, function, settle, hd3, hd3_low, lvyield, pm, saturation); idd,
+startup and the drawn core's benches keep KLU.
