@@ -1746,3 +1746,28 @@ class A (landed)           10.88        1.262
 No size holds both bw_min and the landed bw_ratio, so OTA_f stays class A. The next step is to
 slow the middle codes without touching codes 12 to 14, and to find what sets OTA_f's share of the
 HD3 at ss_cold, which a wider feed (W 8 with a doubled mirror) did not lower in the scratch deck.
+
+Corner crossings with the new op-amps
+-------------------------------------
+
+`make crossings` on the merged design (OTA_c and bank_c extracted, OTA_f class A), with the
+settle runs repeated on the default solver after KLU failed their initial point:
+
+==============  ============  =============================================  ============
+crossing        step error    settle, up / down, us; CM up / down, mV         startup, us
+==============  ============  =============================================  ============
+x_ss_cold       0.025         0.098 / 0.118; 24.0 / 39.6                     4.91
+x_ff_hot_low    0.128         0.056 / 0.083; 17.0 / 23.0                     3.39
+x_ss_rc_low     0.032         0.102 / 0.141; 30.5 / 50.45 (missed)           fails
+x_ff_rc_high    0.071, 0.109  0.165 / 0.139; 24.4 / 18.8                     3.50
+==============  ============  =============================================  ============
+
+The step error at fast devices, 70 C and 1.08 V with low passives, 0.393 dB before, is now
+0.128 dB, so the cascode bias that follows the folding sinks' VDSAT removed its cause. At slow
+devices with low passives OTA_c's output common mode settles 49 mV below VDD/2 after the supply
+ramp, which fails the startup bench's band and takes settle_cm_down to 50.45 mV. The schematic
+meets that startup run (4.17 us, and the same with either op-amp change alone), so the drawn
+OTA_c is involved. At that crossing the output CMFB's sense branch carries only 2.6 uA, because
+its sense device sits in weak inversion at VDD/2, and the fold devices 3.1 uA, so the loop has
+little authority over the folding error. This is not traced further and stays on the pending
+list.
