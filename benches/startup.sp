@@ -17,9 +17,10 @@ vcode2 code2 0 dc {vdd} pwl(0 0 1u {vdd})
 vcode3 code3 0 dc {vdd} pwl(0 0 1u {vdd})
 venable enable 0 dc {vdd} pwl(0 0 1u {vdd} 25u {vdd} 25.0002u 0 35u 0 35.0002u {vdd})
 
-* Newton from the initial guess fails at the operating point, so go straight to source stepping;
-* KLU suits this size (doc/design_notes.rst, "Run time of the benches")
-.option noopiter gminsteps=0 klu
+* Newton from the initial guess fails at the operating point, so go straight to source stepping.
+* The default solver: with KLU the transient stopped at EN's fall at three corners with the
+* replica-biased op-amps (timestep too small at 25 us).
+.option noopiter gminsteps=0
 
 .control
 set num_threads=1

@@ -1684,9 +1684,10 @@ With the replica-biased op-amps the transient operating point at 1.08 V failed w
 gain bench at ff_hot (13 of 15 codes), the bw bench at ss_cold, the saturation bench at ff_hot,
 and the settle bench's initial point at ss_cold and at every crossing. The same decks on the
 default solver converge and give their figures (bw at ss_cold: 15.1 MHz, ratio 1.244; settle at
-ss_cold, 1.08 V: 0.097 us, down 0.128 us). Every bench that finds its point at 1.08 V now runs on
-the default solver (gain, bw, function, settle, hd3, hd3_low, lvyield, pm, saturation); idd,
-startup and the drawn core's benches keep KLU.
+ss_cold, 1.08 V: 0.097 us, down 0.128 us). The clean-clone run of 3a26c4c then stopped the startup
+bench's transient at EN's fall (25 us, timestep too small) at three corners with KLU; at tt the
+default solver gives 3.41 us and 0.10 uA with EN low. Every bench of the IP now runs on the
+default solver but idd (tt, 1.2 V); the drawn core's benches keep KLU.
 
 Class-AB control of OTA_f without the coupling capacitor
 --------------------------------------------------------
