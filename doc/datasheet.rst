@@ -40,7 +40,7 @@ Block diagram
    * - atrpga_rnet_c, atrpga_bank_c, atrpga_ota_c
      - coarse stage: input resistor RA, feedback and shunt groups, steered group currents,
        two-stage Miller op-amp with the X1 sinks (drawn)
-     - bank 1.650 mA, op-amp 0.850 mA
+     - bank 1.651 mA, op-amp 0.840 mA
    * - atrpga_rnet_f, atrpga_bank_f, atrpga_ota_f
      - fine stage: Rin2, feedback and shunt groups, steered currents, op-amp with the X2 sinks
      - bank 0.220 mA, op-amp 0.381 mA
@@ -52,7 +52,7 @@ Block diagram
      - leakage only
 
 The block currents are the idd bench's shares at tt, code 0, in the clean-clone run of
-88e3ca3 (extracted). The total is 3.189 mA at code 0 and 3.161 to 3.189 mA over the codes.
+d78341d (extracted). The total is 3.180 mA at code 0, the largest over the codes.
 
 Pins
 ----
@@ -99,7 +99,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.355 mA at tt, 0.3551 to 0.3553 mA over the codes (idd bench, run of 88e3ca3). The input resistors carry the
+     - 0.356 mA at tt, 0.3557 to 0.3558 mA over the codes (idd bench, run of d78341d). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low
@@ -117,8 +117,8 @@ Performance
 -----------
 
 Every row below is a limit of the specification or a row of the project's own (noise_stage2,
-settle_time_down, settle_cm_down, settle_pg, steer_lead, idd_off, bank_group_error,
-ota_c_loop_gain). The tt column is the typical corner (1.2 V, 27 C, unless a condition is
+settle_time_down, settle_cm_down, settle_pg, steer_lead, idd_off, function_low_vdd,
+step_error_low_vdd, saturation, hd3_low_100k, hd3_low_1m, bank_group_error, ota_c_loop_gain). The tt column is the typical corner (1.2 V, 27 C, unless a condition is
 given). The worst column is taken over tt, ss_cold (1.08 V, 0 C, slow devices, high
 resistors and capacitors), ss_hot (1.08 V, 70 C), ff_cold (1.32 V, 0 C, fast devices, low
 resistors and capacitors) and ff_hot (1.32 V, 70 C). A source of "extracted" means the drawn
@@ -145,7 +145,7 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
   budget, and the share is the mean plus 3 sigma of the worst step less the nominal figure.
 * Current mismatch. An SCR source's error current flows into the op-amp's output stage, not
   into X, so it moves the gain only through the loop gain it changes. OTA_c's class-AB output
-  carries 9 unit currents (100 uA at tt), and at a loop gain of 60 a group current error of
+  carries about 8 unit currents (90 uA at tt), and at a loop gain of 60 a group current error of
   2.1 % moves the step by 0.02 dB. The drawn bank's worst group error is the bank_group_error
   row (signoff/atrpga_core.toml, extracted), so this share is that row's figure scaled by
   0.02 dB / 2.1 %. This is an estimate from the extracted run and hand arithmetic, not a
@@ -199,9 +199,10 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
 The shares are worst steps taken one cause at a time, so they do not add exactly to the last
 column, which draws the resistors with the model's loop gain in place. The model's figures
 come from the block runs of ``signoff sim signoff/atrpga.toml model --corner X`` (``make
-records``) on circuits equal to those of this datasheet's run. The transistors' own step error
-is the step_error row above (gain bench, extracted). The model's nominal figure reads 0.003 to
-0.018 dB below it at every corner (0.079 against 0.097 dB at ss_hot).
+records``) on the circuit of commit 88e3ca3, before the cascode bias, the class-AB control and
+the rtoi and vref loads changed; they were not run again on this datasheet's circuit, and the
+same holds for the noise floor below. The transistors' own step error is the step_error row
+above (gain bench, extracted).
 
 Curves
 ------
@@ -234,16 +235,19 @@ Open rows
 
 These items are on the pending list (``signoff/pending``) and are not met:
 
-* noise. 38.8 nV/rtHz at ff_hot against 35 (33.9 at tt). Three recorded attempts did not reach
-  it (design notes, "Noise, attempt 3 of 3"), and the floor per contributor is not yet
-  tabulated from the model.
-* noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.6
+* noise. 38.7 nV/rtHz at ff_hot against 35 (33.9 at tt). Three recorded attempts did not reach
+  it (design notes, "Noise, attempt 3 of 3"). The op-amps and stage 2 hold several times their
+  share, and the floor of every contributor is given below.
+* noise_stage2, the project's own share of the noise for stage 2. 12.5 nV/rtHz at tt and 15.2
   at ff_hot against 8.
-* The corner crossing of fast devices at 70 C and 1.08 V with low passives, outside the
-  sign-off corners. Step error 0.393 dB against 0.25, from codes 0 to 2 (``make crossings``).
-* The model's HD3. It reads -36.0 dBc at ss_hot, code 14, against the hd3 bench's -50.3, and
-  gives no usable figure at code 0, so use the hd3 row, not the model, for distortion.
+* hd3_low_100k and hd3_low_1m, HD3 at code 0 with 0.4 Vppd at the output. At 100 kHz it is
+  -48.8 dBc at ss_hot and -42.3 at ff_hot, met at the other corners. At 1 MHz it is -36.3 to
+  -43.2 dBc, met only at ff_cold, because OTA_f's output stage is class A. Use the low codes
+  below 0.4 Vppd where a 9-bit converter follows.
+* The corner crossing of slow devices at 0 C and 1.08 V with low passives, outside the
+  sign-off corners. OTA_c's output common mode settles 49 mV below VDD/2 after power-up, and
+  the +16 to -12 dB change moves it by 50.45 mV against 50 (``make crossings``).
+* The model's HD3. It reads -36.0 dBc at ss_hot, code 14, against the hd3 bench's -50.9, and
+  gives no usable figure at code 0, so use the hd3 rows, not the model, for distortion.
 
-Note that code 0 with a large output is not judged by any row yet. A full-scale output at the
-lowest codes asks more current of OTA_c's output stage at low frequency than its class-AB
-control gives there.
+.. include:: noise_floor.rst

@@ -1772,3 +1772,15 @@ OTA_c is involved. At that crossing the output CMFB's sense branch carries only 
 its sense device sits in weak inversion at VDD/2, and the fold devices 3.1 uA, so the loop has
 little authority over the folding error. This is not traced further and stays on the pending
 list.
+
+Whole run after the design repairs
+----------------------------------
+
+The clean-clone `.ci/run` of d78341d passed (rc 0) in 35 min 19 s wall and 252 CPU-minutes on
+8 cores (spec check 1852 s, the IP's faults 215 s). `signoff run signoff/atrpga.toml` ended
+SIGNOFF OPEN with noise, noise_stage2, hd3_low_100k and hd3_low_1m failing, all on the pending
+list, and `signoff/atrpga_core.toml` ended SIGNOFF PASS. The run before it, of 3a26c4c, took 28
+min 28 s and 194 CPU-minutes and failed on the startup bench's KLU stop at EN's fall. The CI time
+is over its 30 minutes: the default solver in place of KLU, the 15 saturation runs, the hd3_low
+runs and the 1.08 V rows added about 60 % of CPU time to the run of 88e3ca3 (95 CPU-minutes),
+and the load reached 20 on 8 cores. It stays on the pending list.

@@ -24,20 +24,26 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 
 `doc/datasheet.rst` gives every row with its limit, its typical and worst-corner figure, the
 run that made it and whether it comes from the model, the extracted core or the logic's own
-benches, with the error budget and the main curves. Its figure tables are written by
-`atrpga/datasheet.py` from the sign-off values of the clean-clone `.ci/run` of commit 88e3ca3,
-which passed in 14 min 21 s wall and 95 CPU-minutes (user plus system) on this machine's 8
-cores, with the spec check at 696 s and the three planted faults of the IP at 116 s. In that run
-`signoff run signoff/atrpga.toml` ended SIGNOFF OPEN, every failure on the pending list, and
-`signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS (zero DRC errors in the KLayout and
-Magic decks for the drawn bank and OTA_c, an LVS match for both, the planted layout fault caught).
+benches, with the error budget, the noise floor of every contributor and the main curves. Its
+figure tables are written by `atrpga/datasheet.py` from the sign-off values of the clean-clone
+`.ci/run` of commit d78341d, which passed (rc 0) in 35 min 19 s wall and 252 CPU-minutes (user plus
+system) on this machine's 8 cores, with the spec check at 1852 s and the three planted faults
+of the IP at 215 s. In that run `signoff run signoff/atrpga.toml` ended SIGNOFF OPEN, every
+failure on the pending list, and `signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS (zero
+DRC errors in the KLayout and Magic decks for the drawn bank and OTA_c, an LVS match for both,
+the planted layout fault caught).
 
-Every binding row is met at every corner but noise (38.8 nV/rtHz at ff_hot against 35, 33.9
-at tt). The project's row noise_stage2 and one corner crossing are also open, and the model's
-HD3 does not agree with the transistors. `signoff/pending` gives each figure and its cause. The
-model's -3 dB bandwidth agrees with the transistors within 7.9 % at every code and corner
-(model_bw), the control logic passes its Icarus bench and reset test, and the stock OpenROAD
-flow routes it with no violation and positive slack at the slow and fast Liberty corners.
+Every binding row of the specification is met at every corner but noise (38.7 nV/rtHz at ff_hot
+against 35, 33.9 at tt). The project's own rows add function and step error at 1.08 V at every
+corner (worst 1.72 dB and 0.128 dB), VDS - VDSAT of every transistor meant to be saturated at
+codes 0 and 14 and at 1.08, 1.2 and 1.32 V at every corner (least margin 2.9 mV, an X1 sink at
+ff_hot), and HD3 at code 0 with 0.4 Vppd out. That HD3 is met at 100 kHz at three corners
+(-42.3 dBc at ff_hot) and at 1 MHz only at ff_cold, because OTA_f's output is still class A;
+both rows, noise_stage2, one corner crossing and the CI time (35 min against 30) are open, and the model's HD3 does not agree
+with the transistors. `signoff/pending` gives each figure and its cause. The model's -3 dB
+bandwidth agrees with the transistors within 5.8 % at every code and corner (model_bw), the
+control logic passes its Icarus bench and reset test, and the stock OpenROAD flow routes it with
+no violation and positive slack at the slow and fast Liberty corners.
 
 ![Gain and -3 dB bandwidth of every code, tt, bank and OTA_c extracted](doc/gain_bw_tt.png)
 
@@ -47,9 +53,9 @@ flow routes it with no violation and positive slack at the slow and fast Liberty
 
 The curves come from the sign-off's own runs at tt (`make plot`, copied into doc/ by `make
 datasheet-plots`), and the layout pictures from `make pictures` (`layout/plot_layout.py`).
-Clean-clone runs of earlier commits, with fewer benches, took 24 to 37 minutes on this machine,
-so the wall time varies widely from run to run; judge a change's cost by its CPU time as well (doc/design_notes.rst, "Run time of the
-benches").
+Clean-clone runs of earlier commits, with fewer benches, took 9 to 37 minutes on this machine,
+so the wall time varies widely from run to run; judge a change's cost by its CPU time as well
+(doc/design_notes.rst, "Run time of the benches").
 
 ## Use
 
@@ -70,6 +76,7 @@ command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is 
 | `make records` | outside CI: the model bench at every corner, then the model's long records (HD3 against output level, noise spectra of every code, step error over 1000 mismatch draws) in `build/records/` (`atrpga/records.py`) |
 | `make datasheet-plots` | after `make test`: copies the datasheet's curves from the sign-off's runs at tt into `doc/` |
 | `make crossings` | outside CI: the gain, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
+| `make floor` | outside CI, after `make records`: the noise floor of every contributor at its present current, from the model, written to `doc/noise_floor.rst` (`atrpga/floor.py`) |
 
 `.ci/run` installs what these use, calls `make` and `make test`, and prints its wall time.
 
@@ -94,7 +101,7 @@ fine code f = g mod 3.
 | `rtl/` | the control logic in SystemVerilog, written in the kit's cells so that every select line passes the same gates, and its yosys script |
 | `layout/` | the gdstk script that draws the coarse current bank and OTA_c from the kit's device cells |
 | `crossings/` | the corner crossings, outside CI |
-| `benches/` | one ngspice deck a specification row, the model bench (`model.py`) and the control logic's Icarus testbenches (`logic/`, run by `logic.py`) |
+| `benches/` | one ngspice deck a specification row, the list of transistors meant to be in triode (`triode.txt`), the model bench (`model.py`) and the control logic's Icarus testbenches (`logic/`, run by `logic.py`) |
 | `flow/` | the stock OpenROAD flow's configuration, constraints and timing script for the control logic, and its runner |
 | `atrpga/` | the model (`model.py`) and its records, gm/ID tables, raw-file reading, measurements, bench post-processing, the control-logic netlister, the merging of extracted fingers |
 | `signoff/` | the IP's sign-off configuration, the drawn coarse core's own configuration, the locked limits and the pending list |
