@@ -25,6 +25,8 @@ NOISE_TOP = 5
 YIELD_OFFSET_MV = 8.0
 YIELD_CM_MV = 40.0
 YIELD_WINDOW = 0.5e-6
+YIELD_STEP_AT = 1.5e-6
+YIELD_STEP_V = 1e-3
 
 
 def figure(name, value, unit=""):
@@ -162,15 +164,24 @@ def settle(folder):
 
 
 def lvyield(folder):
-    idle = read(folder / "lvyield.raw", ["time", "v(outp)", "v(outn)"])
-    small_signal = read(folder / "lvyield_ac.raw", ["frequency", "v(outp)", "v(outn)"])
-    gain_linear = float(np.abs(differential(small_signal))[0])
-    window = YIELD_WINDOW / (idle["time"][-1] - idle["time"][0])
-    if not 0 < window <= 0.5:
-        raise measure.MeasureError("the idle record is shorter than twice its final window")
-    output = measure.final_value(idle["time"], differential(idle), window=window)
-    offset_mv = output / gain_linear * 1e3
-    cm_error_mv = (measure.final_value(idle["time"], common_mode(idle), window=window) - supply() / 2) * 1e3
+    record = read(folder / "lvyield.raw", ["time", "v(outp)", "v(outn)"])
+    time = record["time"]
+    if time[-1] < YIELD_STEP_AT + YIELD_WINDOW:
+        raise measure.MeasureError("the record ends before the gain step has settled")
+
+    # idle output before the step, and the step's share after it settles
+    idle = (time >= YIELD_STEP_AT - YIELD_WINDOW) & (time < YIELD_STEP_AT)
+    stepped = time >= time[-1] - YIELD_WINDOW
+    if np.count_nonzero(idle) < 2 or np.count_nonzero(stepped) < 2:
+        raise measure.MeasureError("too few samples in the idle or stepped window")
+    output = differential(record)
+    idle_output = float(np.mean(output[idle]))
+    gain_linear = (float(np.mean(output[stepped])) - idle_output) / YIELD_STEP_V
+    if gain_linear <= 0:
+        raise measure.MeasureError(f"the output moved against the input step (gain {gain_linear:.4g})")
+
+    offset_mv = idle_output / gain_linear * 1e3
+    cm_error_mv = (float(np.mean(common_mode(record)[idle])) - supply() / 2) * 1e3
     figure("gain_db", 20 * np.log10(gain_linear), "dB")
     figure("offset_mv", offset_mv, "mV")
     figure("cm_error_mv", cm_error_mv, "mV")

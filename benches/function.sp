@@ -20,7 +20,8 @@ venable enable 0 dc {vdd}
 .control
 set num_threads=1
 save v(outp) v(outn) v(xdut.tc0) v(xdut.tc3) v(xdut.tf0)
-tran 5n 22.55u
+* 10 ns steps, a hundred a period of the tone
+tran 10n 22.55u
 write function.raw v(outp) v(outn) v(xdut.tc0) v(xdut.tc3) v(xdut.tf0)
 .endc
 .end

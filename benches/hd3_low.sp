@@ -31,13 +31,13 @@ alter @vinn[sin] = [ 0 $&half 100k 0 0 180 ]
 tran 10n 12.01u
 write hd3_low_100k.raw v(outp) v(outn)
 
-* 1 MHz: fit 2 to 4 us, two periods, 1 ns step
+* 1 MHz: fit 2 to 4 us, two periods, 2 ns step
 ac lin 1 1meg 1meg
 let gain = abs(v(outp) - v(outn))
 let half = 0.1 / gain
 alter @vinp[sin] = [ 0 $&half 1meg ]
 alter @vinn[sin] = [ 0 $&half 1meg 0 0 180 ]
-tran 1n 4.01u
+tran 2n 4.01u
 write hd3_low_1m.raw v(outp) v(outn)
 .endc
 .end

@@ -33,7 +33,8 @@ print idd_op pg_op > startup_op.txt
 destroy all
 
 save i(vdd) v(xdut.vcmi) v(xdut.vcmo) v(xdut.pg) v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(outp) v(outn)
-tran 10n 60u
+* 20 ns steps against start-up times of microseconds
+tran 20n 60u
 write startup.raw i(vdd) v(xdut.vcmi) v(xdut.vcmo) v(xdut.pg) v(xdut.x1p) v(xdut.x1n) v(xdut.o1p) v(xdut.o1n) v(xdut.x2p) v(xdut.x2n) v(outp) v(outn)
 .endc
 .end
