@@ -743,18 +743,18 @@ loses about half of its gain-bandwidth at codes 0 to 2.
 
 Trials on that testbench copy, whole-circuit -3 dB bandwidth at ff_hot (one ngspice each):
 
-=====================================================  =========  =========
-change                                                 code 0     code 9
-=====================================================  =========  =========
-as drawn                                               17.78 MHz  23.74 MHz
-Cfb1 of 13.5 by 9 um instead of 9 by 9 um              17.75      22.73
-wiring capacitance of ap and an left out               18.96      24.07
-output pMOS and sink at 1.5 times their current        18.80      23.38
-output pMOS 1.5 or 2 times as wide                     17.81      23.76
-output sink twice as wide, same current                17.96      23.64
-pMOS loads at L = 2 um, same W/L                       18.05      23.47
-the same, half their wiring, output sink twice as wide 18.33      23.22
-=====================================================  =========  =========
+======================================================  =========  =========
+change                                                  code 0     code 9
+======================================================  =========  =========
+as drawn                                                17.78 MHz  23.74 MHz
+Cfb1 of 13.5 by 9 um instead of 9 by 9 um               17.75      22.73
+wiring capacitance of ap and an left out                18.96      24.07
+output pMOS and sink at 1.5 times their current         18.80      23.38
+output pMOS 1.5 or 2 times as wide                      17.81      23.76
+output sink twice as wide, same current                 17.96      23.64
+pMOS loads at L = 2 um, same W/L                        18.05      23.47
+the same, half their wiring, output sink twice as wide  18.33      23.22
+======================================================  =========  =========
 
 More output current works but costs 100 uA, and the supply row keeps 15 uA at tt. The pMOS
 loads (W 1280, L 4) put their drain diffusion and about 0.4 pF of drain wiring on ap and an. At
@@ -1225,7 +1225,7 @@ atrpga.ctrl_spice writes from the yosys netlist of the same run, and every trans
 that differs. Results of make logic and of signoff sim signoff/atrpga.toml logic --corner tt on
 this revision:
 
-=================================  ===========================  ====================
+=================================  ===========================  ===========================
 run                                RTL                          gate netlist
 =================================  ===========================  ===========================
 decode testbench, 1360 checks      0 mismatches, 0 overlaps     0 mismatches, 0 overlaps
@@ -1260,8 +1260,9 @@ dont_touch on every instance and net         set before the floorplan's repair, 
 dont_touch lifted around the PDN step        global_connect skips dont_touch instances
                                              (ODB-0383) and left all 472 supply pins open
 SYNTH_INSBUF = 0                             no buf_4 at the select outputs
-DONT_BUFFER_PORTS = 1, SKIP_CTS_REPAIR_TIMING no port buffers, no hold repair on paths that
-= 1, SKIP_INCREMENTAL_REPAIR = 1             have no real clock
+DONT_BUFFER_PORTS = 1                        no port buffers
+SKIP_CTS_REPAIR_TIMING = 1                   no hold repair on paths that have no real clock
+SKIP_INCREMENTAL_REPAIR = 1                  no repair during global routing, for the same reason
 conb_1 padded by one site before legalising  conb_1 beside some cells breaks npc.2
 CORNERS = slow fast                          ss_n40C_1v28 and ff_n40C_1v95
 ============================================ ================================================
@@ -1420,7 +1421,7 @@ corners pair fast devices only with the high supply.
 On the design as it stood (schematic OTA_f, rtoi and vref, drawn OTA_c and bank_c, `signoff sim
 signoff/atrpga.toml saturation`), the least margins were:
 
-===========  =======  =================================
+===========  =======  ======================================================
 corner       VDD, V   least margin, device
 ===========  =======  ======================================================
 tt           1.2      +12.6 mV, OTA_f X2 sinks (xm15n)
@@ -1435,7 +1436,7 @@ ff_hot       1.08     -33.3 mV, OTA_c xmb3; rtoi pair -13.9, vref pair -6.9, OTA
 
 The pMOS pairs of the R-to-I converter and of the VDD/2 buffer leave saturation at fast devices
 and 1.08 V, because their drains sit one nMOS VGS above ground while their sources sit one
-|VGS| above vcmi, and at ff_hot the pMOS threshold falls further than the nMOS one. Their mirror
+pMOS VGS above vcmi, and at ff_hot the pMOS threshold falls further than the nMOS one. Their mirror
 loads now run at L = 2 and twice the width (the same area, gm/ID 21 instead of 16 at tt), which
 lowers VGS by about 50 mV. At ff_hot and 1.08 V the pairs keep +45.5 mV (rtoi) and +49.8 mV
 (vref), and the VDD/2 buffer's loop gain rises from 18.5 to 31.3 dB because its pair no longer
@@ -1611,17 +1612,17 @@ at every corner.
 Figures at commit 0ef56d3 (xrm of 15 um), all schematic, `signoff sim signoff/atrpga.toml
 BENCH --corner CORNER --schematic`:
 
-=======================  ==========================  ===========================
-figure                   before                      after
-=======================  ==========================  ===========================
-function, ff_hot 1.08 V  2.08 dB                     1.75 dB
-step error, ff_hot 1.08  no operating point          0.181 dB
-step error, x_ff_hot_low 0.393 dB (extracted)        0.181 dB
-step error, ss_hot       0.136 dB                    0.081 dB
-OTA_c vcn source margin  -15.5 mV (ff_hot 1.08 V)    +65 mV (ff_hot 1.08 V)
-OTA_c sink margin        +0.5 mV (ff_hot 1.08 V)     +35 to +84 mV, every corner
-OTA_f X2 sink margin     -4.6 mV (ff_hot 1.08 V)     +8 mV (ff_hot 1.08 V), +17 mV
-=======================  ==========================  ===========================
+========================  ==========================  ===========================
+figure                    before                      after
+========================  ==========================  ===========================
+function, ff_hot 1.08 V   2.08 dB                     1.75 dB
+step error, ff_hot 1.08   no operating point          0.181 dB
+step error, x_ff_hot_low  0.393 dB (extracted)        0.181 dB
+step error, ss_hot        0.136 dB                    0.081 dB
+OTA_c vcn source margin   -15.5 mV (ff_hot 1.08 V)    +65 mV (ff_hot 1.08 V)
+OTA_c sink margin         +0.5 mV (ff_hot 1.08 V)     +35 to +84 mV, every corner
+OTA_f X2 sink margin      -4.6 mV (ff_hot 1.08 V)     +8 mV (ff_hot 1.08 V), +17 mV
+========================  ==========================  ===========================
 
 The function row at 1.08 V gave 1.36 dB at ss_cold, 1.62 dB at ss_hot and 1.75 dB at ff_hot,
 and the step error at 1.08 V 0.046 to 0.181 dB at every corner. settle at ff_hot and 1.08 V
