@@ -382,7 +382,8 @@ OTA_RESISTORS = {
                                           ["xr15p", "xr15n", "xr15n", "xr15p"] * 2] + [(None, 1)]),
     "rs7": ("res_high_po_0p35", 0.35, 10, [("xrsp7", 1), ("xrsn7", 1)]),
     "rs": ("res_high_po_0p35", 0.35, 25, [("xrsp", 6), ("xrsn", 6)]),
-    "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1), ("xrb9", 8)]),
+    "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
+    "rb9": ("res_high_po_0p69", 1, 17, [("xrb9", 8)]),
     "rm": ("res_high_po_0p69", 1, 13, [("xrm", 1)]),
     "r3r": ("res_high_po_0p69", 2, 18, [("xr3r", 1)]),
     "rct": ("res_high_po_0p69", 1, 15, [("xrct", 1)]),
@@ -393,7 +394,7 @@ OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}
 
 OTA_ROWS = [
     [("cac", "xcacp"), ("cac", "xcacn"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
-    [("r15", None), ("r3", None), ("rb", None), ("rct", None), ("rm", None), ("r3r", None), ("rz", None),
+    [("r15", None), ("r3", None), ("rb", None), ("rb9", None), ("rct", None), ("rm", None), ("r3r", None), ("rz", None),
      ("rs7", None), ("rs", None)],
     [("m15_dummy", "dummy_n"), ("m15", "xm15p"), ("m15", "xm15n"), ("m15", "xm15n"), ("m15", "xm15p"),
      ("m15_dummy", "dummy_n")],
@@ -592,7 +593,10 @@ def resistor_strips(instances, strips):
         if name is None:
             nets.append(("vss", "vss"))
             continue
-        first, last = instances[name][:2]
+        if name in instances:
+            first, last = instances[name][:2]
+        else:
+            first, last = instances[f"{name}_0"][0], instances[f"{name}_{segments - 1}"][1]
         nodes = [first] + [f"_{name}_{k}" for k in range(1, segments)] + [last]
         for k in range(segments):
             low, high = nodes[k], nodes[k + 1]
