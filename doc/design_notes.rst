@@ -1785,3 +1785,75 @@ min 28 s and 194 CPU-minutes and failed on the startup bench's KLU stop at EN's 
 is over its 30 minutes: the default solver in place of KLU, the 15 saturation runs, the hd3_low
 runs and the 1.08 V rows added about 60 % of CPU time to the run of 88e3ca3 (95 CPU-minutes),
 and the load reached 20 on 8 cores. It stays on the pending list.
+
+Cascode-bias resistor of the drawn OTA_c
+----------------------------------------
+
+At the crossing x_ss_rc_low (slow devices, 0 C, 1.08 V, low passives) the extracted OTA_c held
+its output common mode at 0.491 V after the supply ramp, outside the startup band, and
+settle_cm_down read 50.45 mV. An operating point of the startup deck at full supply ends at the
+same level, so no loop was settling slowly. Compared device by device, the extracted and
+schematic netlists have the same sizes and connections, and only the CMFB branch carries
+different currents (xm9 2.18 uA extracted against 3.67 uA). The cause is xrb9, which the layout
+draws as eight strips of 18 um while the schematic held one piece of 144 um. The kit's
+res_high_po adds a contact head to every strip, so the drawn resistor was about 6 % higher
+(41.6 against 39.2 kOhm). The cascode-bias branch then carried 2 % less current, vcn and the
+folding nodes sat 6 mV lower, and the folding sinks lost 1.3 uA, which the output CMFB (about
+3 uA a side at that corner, its sense devices in weak inversion) cannot take up.
+
+xrb9 is now eight strips of 17 um in both the layout and the schematic, within 0.2 % of the old
+value. Extracted, at commit f2eb46a:
+
+==============================  ======================  ======================
+run                             before                  after
+==============================  ======================  ======================
+startup, x_ss_rc_low            o1 at 0.4915 V, missed  4.18 us, o1 at 0.5063 V
+settle_cm_down, x_ss_rc_low     50.45 mV, missed        49.41 mV
+startup, five corners           3.41 us at tt           2.39 to 5.70 us
+bw_ratio, ff_hot                1.337                   1.3456
+bw_min, ss_hot                  11.24 MHz               11.31 MHz
+ota_c_loop_gain, ff_hot         144.7                   136.7
+idd at tt                       3.180 mA                3.1836 mA
+phase margin, ff_cold           55.5 deg                55.86 deg
+==============================  ======================  ======================
+
+The margins are thin. Over the passive corners the output CMFB's small authority still spreads
+o1's common mode from 0.506 V (x_ss_rc_low) to 0.564 V (ss_cold), inside the band of 80 mV. A
+CMFB whose pull current tracks Iu instead of the threshold at VDD/2 would remove that spread,
+at the cost of rerunning the CMFB loop's margin, settling, noise and supply current.
+
+Run time of the benches, again
+------------------------------
+
+One run of each bench at tt on this machine (`signoff sim signoff/atrpga.toml BENCH --corner tt`,
+OTA_c and bank_c extracted, /usr/bin/time, main at f2be947) gave these CPU times, each bench's
+runs at 1.2 V and, where a row asks for it, 1.08 V:
+
+===========  =============  ==============================================================
+bench        CPU seconds    what costs
+===========  =============  ==============================================================
+pm           556            120 operating points, one for each AC run
+function     337            two transients of 22.55 us held to 5 ns steps
+settle       213            9 us at 1 ns steps (1.08 V)
+gain         212            15 operating points at each of two supplies
+startup      176            60 us at 10 ns steps
+model        158            the bw deck again and the block runs
+hd3_low      118 to 147     two operating points and two transients (ff_hot)
+hd3          112            one transient
+bw           104            15 operating points with their sweeps
+idd          77             15 operating points
+saturation   67             two operating points with their device listings (1.2 V)
+noise        37
+===========  =============  ==============================================================
+
+The steps of three transients were set by a fixed maximum, not by their truncation error. The
+function bench now steps at 10 ns (a hundred steps a period of the 1 MHz tone): at tt its two
+runs took 147 CPU seconds instead of 337, every code's gain moved by 0.002 dB and the row's
+figure went from 0.2525 to 0.2503 dB. The startup bench steps at 20 ns: 82 s instead of 176,
+startup 3.417 against 3.410 us and idd_off 0.106 against 0.105 uA. The 1 MHz tone of the
+hd3_low bench steps at 2 ns, and its figure at tt moved from -43.237 to -43.234 dBc. The settle
+bench stays at 1 ns, because at 2 ns the common-mode excursion of the +16 to -12 dB change read
+29.4 instead of 24.0 mV (tt, 1.08 V). The lvyield bench reads the gain from a 1 mV step in its
+own transient instead of an AC run, which found the operating point a second time; two samples
+at ss_cold took 48.8 CPU seconds instead of 63.5, with the gain equal to 0.0002 dB and the
+offset to 0.0001 mV.
