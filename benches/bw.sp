@@ -8,10 +8,9 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
-* The default solver: with KLU the transient operating point at 1.08 V failed at ss_cold.
-
 .control
 set num_threads=1
+set ac_only
 .include benches/op_low_vdd.spi
 let vddval = @vdd[dc]
 save v(outp) v(outn)

@@ -8,11 +8,9 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0 ac 0.5
 vinn sn cm dc 0 ac 0.5 180
 
-* The default solver: with KLU the transient operating point failed at 13 of the 15 codes at
-* ff_hot, 1.08 V.
-
 .control
 set num_threads=1
+set ac_only
 .include benches/op_low_vdd.spi
 set width=400
 let vddval = @vdd[dc]

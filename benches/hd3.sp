@@ -14,8 +14,6 @@ vcode2 code2 0 dc {vdd}
 vcode3 code3 0 dc {vdd}
 venable enable 0 dc {vdd}
 
-* The default solver: with KLU the transient operating point at 1.08 V failed (bw, ss_cold).
-
 .control
 set num_threads=1
 .include benches/op_low_vdd.spi

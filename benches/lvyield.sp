@@ -18,8 +18,7 @@ venable enable 0 dc {vdd}
 * AC benches (benches/op_low_vdd.spi): Newton and gmin stepping took about 7300 iterations
 * here under mismatch. The idle output is flat to 1 uV from the operating point on, so the first
 * 1.5 us show the settled values. The gain comes from the step in the same transient, because an
-* AC run would find the operating point a second time. The default solver: with KLU the transient
-* operating point at 1.08 V failed (bw, ss_cold).
+* AC run would find the operating point a second time.
 
 .control
 set num_threads=1

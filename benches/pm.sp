@@ -34,10 +34,9 @@ ipg 0 xdut_pg dc 0 ac 0
 vvr xdut_vcmo xdut_vsense dc 0 ac 0
 ivr 0 xdut_vsense dc 0 ac 0
 
-* The default solver: with KLU the transient operating point at 1.08 V failed (bw, ss_cold).
-
 .control
 set num_threads=1
+set ac_only
 .include benches/op_low_vdd.spi
 let vddval = @vdd[dc]
 

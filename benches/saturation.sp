@@ -8,10 +8,9 @@ vddb vddb 0 {vdd}
 vinp sp cm dc 0
 vinn sn cm dc 0
 
-* The default solver: with KLU the transient operating point failed at ff_hot, 1.08 V
-
 .control
 set num_threads=1
+set ac_only
 .include benches/op_low_vdd.spi
 set altshow
 let vddval = @vdd[dc]

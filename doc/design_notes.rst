@@ -1857,3 +1857,23 @@ bench stays at 1 ns, because at 2 ns the common-mode excursion of the +16 to -12
 own transient instead of an AC run, which found the operating point a second time; two samples
 at ss_cold took 48.8 CPU seconds instead of 63.5, with the gain equal to 0.0002 dB and the
 offset to 0.0001 mV.
+
+The decks of operating points and AC runs alone (gain, bw, pm, saturation) use KLU at 1.2 and
+1.32 V (benches/op_low_vdd.spi). The gain bench's run at tt then took 34 CPU seconds instead of
+49, with every code's gain equal to 2e-10 dB, and the pm bench at tt, in two parts, 289 instead
+of 363 CPU seconds. KLU is kept out of the transients and of .noise: at 1.32 V it stopped the
+function bench's transient at the first code change (ff_hot) and the hd3_low bench's at its
+initial point (tt). At 1.08 V every bench stays on the default solver.
+
+The ss corners run at 1.08 V, so the function and step error rows at 1.08 V would run the same
+deck a second time there; function_low_vdd and step_error_low_vdd are judged at tt, ff_cold and
+ff_hot, and the function and step error rows judge the ss corners with the same limits.
+
+The pm bench's operating points were also tried from nodesets written from each code's own
+point (scratch decks at tt, code 0). Newton then converged in 49 iterations with every margin
+equal to 1e-9 degree, but each operating point took 19.7 s instead of 2.3 s, because ngspice
+clears a row over all 7077 equations for every nodeset in each iteration; a single nodeset file
+for all codes sent 24 of 25 AC runs back to gmin stepping, KLU refuses nodesets, and an
+S-parameter analysis with 16 ports did not finish its sweep within 5 minutes. None of these was
+kept. Shortening the 20 us transient that finds the operating point at 1.08 V saved 6 % at 10 us
+and 15 % at 5 us (gain bench, ss_cold) but moved the gains by up to 0.014 dB, so it stays.
