@@ -381,6 +381,7 @@ OTA_RESISTORS = {
     "r15": ("res_high_po_0p69", 5, 7.5, [(None, 1)] + [(name, 1) for name in
                                           ["xr15p", "xr15n", "xr15n", "xr15p"] * 2] + [(None, 1)]),
     "rs7": ("res_high_po_0p35", 0.35, 10, [("xrsp7", 1), ("xrsn7", 1)]),
+    "rg": ("res_high_po_0p35", 0.35, 17.5, [("xrgp", 1), ("xrgn", 1)]),
     "rs": ("res_high_po_0p35", 0.35, 25, [("xrsp", 6), ("xrsn", 6)]),
     "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
     "rb9": ("res_high_po_0p69", 1, 17, [("xrb9", 8)]),
@@ -393,9 +394,10 @@ OTA_RESISTORS = {
 OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}
 
 OTA_ROWS = [
-    [("cac", "xcacp"), ("cac", "xcacn"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
+    [("cac", "xcacp_0"), ("cac", "xcacn_0"), ("cac", "xcacp_1"), ("cac", "xcacn_1"), ("cac", "xcacp_2"),
+     ("cac", "xcacn_2"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
     [("r15", None), ("r3", None), ("rb", None), ("rb9", None), ("rct", None), ("rm", None), ("r3r", None), ("rz", None),
-     ("rs7", None), ("rs", None)],
+     ("rs7", None), ("rg", None), ("rs", None)],
     [("m15_dummy", "dummy_n"), ("m15", "xm15p"), ("m15", "xm15n"), ("m15", "xm15n"), ("m15", "xm15p"),
      ("m15_dummy", "dummy_n")],
     [("m3", "xm3p"), ("m3_trim", "xm3pt"), ("mb2", "xmb2"), ("mb2", "xmb6"), ("m3_trim", "xm3nt"), ("m3", "xm3n")],
