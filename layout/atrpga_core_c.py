@@ -370,7 +370,7 @@ OTA_MOS = {
     "mbias": ("pfet_01v8_lvt", 5, 2, 4),
     "mb3": ("pfet_01v8_lvt", 5, 2, 40),
     "m7r": ("pfet_01v8_lvt", 5, 0.5, 1),
-    "mfeed": ("pfet_01v8_lvt", 7, 2, 1),
+    "mfeed": ("pfet_01v8_lvt", 7.25, 2, 1),
     "m13": ("pfet_01v8_lvt", 4, 2, 16),
     "enable_p": ("pfet_01v8", 1, 0.15, 1),
 }
@@ -381,7 +381,7 @@ OTA_RESISTORS = {
     "r15": ("res_high_po_0p69", 5, 7.5, [(None, 1)] + [(name, 1) for name in
                                           ["xr15p", "xr15n", "xr15n", "xr15p"] * 2] + [(None, 1)]),
     "rs7": ("res_high_po_0p35", 0.35, 10, [("xrsp7", 1), ("xrsn7", 1)]),
-    "rg": ("res_high_po_0p35", 0.35, 17.5, [("xrgp", 1), ("xrgn", 1)]),
+    "rg": ("res_high_po_0p35", 0.35, 8.75, [("xrgp", 1), ("xrgn", 1)]),
     "rs": ("res_high_po_0p35", 0.35, 25, [("xrsp", 6), ("xrsn", 6)]),
     "rb": ("res_high_po_0p69", 1, 18, [("xrb2", 1), ("xrb6", 1)]),
     "rb9": ("res_high_po_0p69", 1, 17, [("xrb9", 8)]),
