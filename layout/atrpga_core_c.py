@@ -394,8 +394,8 @@ OTA_RESISTORS = {
 OTA_CAPS = {"cac": 27, "cc": 28, "cs": 7}
 
 OTA_ROWS = [
-    [("cac", "xcacp_0"), ("cac", "xcacn_0"), ("cac", "xcacp_1"), ("cac", "xcacn_1"), ("cac", "xcacp_2"),
-     ("cac", "xcacn_2"), ("cc", "xccp"), ("cc", "xccn"), ("cs", "xcsp"), ("cs", "xcsn")],
+    [("cac", "xcacp_0"), ("cac", "xcacn_0"), ("cac", "xcacp_1"), ("cac", "xcacn_1"), ("cc", "xccp"), ("cc", "xccn"),
+     ("cs", "xcsp"), ("cs", "xcsn")],
     [("r15", None), ("r3", None), ("rb", None), ("rb9", None), ("rct", None), ("rm", None), ("r3r", None), ("rz", None),
      ("rs7", None), ("rg", None), ("rs", None)],
     [("m15_dummy", "dummy_n"), ("m15", "xm15p"), ("m15", "xm15n"), ("m15", "xm15n"), ("m15", "xm15p"),
