@@ -370,7 +370,7 @@ OTA_MOS = {
     "mbias": ("pfet_01v8_lvt", 5, 2, 4),
     "mb3": ("pfet_01v8_lvt", 5, 2, 40),
     "m7r": ("pfet_01v8_lvt", 5, 0.5, 1),
-    "mfeed": ("pfet_01v8_lvt", 7.25, 2, 1),
+    "mfeed": ("pfet_01v8_lvt", 7, 2, 1),
     "m13": ("pfet_01v8_lvt", 4, 2, 16),
     "enable_p": ("pfet_01v8", 1, 0.15, 1),
 }
