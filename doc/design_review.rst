@@ -168,11 +168,13 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
        code 0 with 0.4 Vppd out a deck of the reading gave HD3 of -40.1 dBc at 100 kHz, tt,
        and no bench looked at low codes at full scale.
      - a converter behind the IP sees -40 dBc at the codes meant for large inputs
-     - OTA_c: a replica of each output pMOS steers current out of the nMOS gate node, whose
-       diode is a replica of the output nMOS, so the push-pull action holds down to DC; the
-       quiescent current is set by device ratios inside the supply row. OTA_f: see the design
-       notes, "Output stages at the lowest code". HD3 at code 0, 0.4 Vppd, 100 kHz and 1 MHz,
-       judged at every corner.
+     - Both op-amps: a replica of each output pMOS steers current out of a control node
+       whose diode is a replica of the output nMOS, so the push-pull action holds down to DC,
+       and a coupling capacitor from the pMOS gate drives the nMOS gate above the control's
+       pole; OTA_c reaches its nMOS gate from the control node through about 50 kOhm so that
+       the capacitor takes over below 1 MHz. The quiescent currents are set by device ratios
+       inside the supply row. HD3 at code 0, 0.4 Vppd, 100 kHz and 1 MHz, judged at every
+       corner.
      - hd3_low bench, every corner (hd3_low_100k, hd3_low_1m); hd3 bench at +16 dB;
        idd bench
    * - R18
