@@ -73,7 +73,9 @@ cwvcmo vcmo 0 30f
 cwo1p o1p 0 30f
 cwo1n o1n 0 30f
 
-.option klu itl1=500 gminsteps=0
+* Newton, then gmin stepping: with source stepping alone the class-AB op-amps left the operating
+* point to ngspice's transient fallback, unsettled at ss_hot
+.option klu itl1=500
 
 .control
 set num_threads=1

@@ -65,7 +65,9 @@ cwvcmo vcmo 0 30f
 cwo1p o1p 0 30f
 cwo1n o1n 0 30f
 
-.option klu itl1=500 gminsteps=0
+* Newton, then gmin stepping: with source stepping alone the class-AB op-amps left the operating
+* point to ngspice's transient fallback, which is meaningless through the 1 GH loop break
+.option klu itl1=500
 
 .control
 set num_threads=1
