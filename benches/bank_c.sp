@@ -74,7 +74,7 @@ cwo1p o1p 0 30f
 cwo1n o1n 0 30f
 
 * Newton, then gmin stepping: with source stepping alone the class-AB op-amps left the operating
-* point to ngspice's transient fallback, unsettled at ss_hot
+* point to ngspice's transient fallback, which read a group error of 1.45 % at ff_cold
 .option klu itl1=500
 
 .control
