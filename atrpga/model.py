@@ -418,7 +418,8 @@ def rational_fit(freq_hz, response, zeros, poles, iterations=30):
             tuple(np.roots(numerator[::-1]) * scale), float(np.max(np.abs(fitted / response - 1))))
 
 
-FIT_ORDERS = ((1, 2), (1, 3), (2, 3), (3, 4), (4, 5), (5, 6))
+# up to six zeros for the class-AB controls' pole-zero pairs in the fine op-amp's response
+FIT_ORDERS = ((1, 2), (1, 3), (2, 3), (3, 4), (4, 5), (5, 6), (6, 7))
 FIT_TOLERANCE = 0.02
 FAR_ROOT = 20
 

@@ -1946,3 +1946,28 @@ operating point found as in the AC benches, a transient at 1.08 V, landed on the
 with the sources at their DC values. The bench now finds the operating point with DC sources
 and gives them their ramps with alter before the transient: startup 5.77 us at ss_cold, 3.41 us
 at tt and 2.91 us at ff_hot (integration branch of the two op-amps, extracted).
+
+Whole run with both class-AB stages, and its three failures
+-----------------------------------------------------------
+
+The clean-clone `.ci/run` of 938cd19 took 25 min 52 s wall and 170 CPU-minutes (user plus
+system) on 8 cores, against 35 min 19 s and 252 CPU-minutes for d78341d, and failed on three
+things that no single-corner run before it had shown:
+
+* The drawn core's benches (signoff/atrpga_core.toml) found their operating point by Newton
+  and source stepping alone. With the class-AB op-amps both fell through to ngspice's
+  transient fallback: ota_c_loop_gain read 4.1 at ss_cold, where the fallback cannot settle
+  the 1 GH loop break, and bank_group_error 1.45 % at ff_cold. With gmin stepping allowed
+  after Newton they read 136.3 (least, ff_hot) and 0.16 % at most, and the fallback is no
+  longer used. A first try with the IP benches' transient operating point at 1.08 V gave
+  5.9 and 6.49 % (ss_hot), for the same reason.
+* phase_margin at ss_cold: the fine stage's output CM loop kept 54.6 degrees at the fine code 0
+  (crossing 3.05 MHz), because OTA_f's coupling capacitors load ap and an. Scratch runs of the
+  pm deck at ss_cold, code 0, gave 56.0 degrees with the sense capacitors at 9 um, 57.5 at 11 um
+  and 55.2 with the nulling resistor at l = 7. The sense capacitors are now 11 um; the pm bench
+  then gave 57.5 degrees at ss_cold, 63.9 at ss_hot and 66.2 at ff_hot (signoff sim,
+  extracted).
+* model_bw at tt: the model found no op-amp fit within 2 %, because the fine op-amp's class-AB
+  control adds a pole-zero pair (5 zeros and 6 poles fitted to 0.1 % with a right-half-plane
+  pole, 2.2 % without it). The fit may now take six zeros and seven poles; the model bench at
+  tt then gave model_bw 3.78 %.
