@@ -40,10 +40,10 @@ Block diagram
    * - atrpga_rnet_c, atrpga_bank_c, atrpga_ota_c
      - coarse stage: input resistor RA, feedback and shunt groups, steered group currents,
        two-stage Miller op-amp with the X1 sinks (drawn)
-     - bank 1.651 mA, op-amp 0.840 mA
+     - bank 1.650 mA, op-amp 0.844 mA
    * - atrpga_rnet_f, atrpga_bank_f, atrpga_ota_f
      - fine stage: Rin2, feedback and shunt groups, steered currents, op-amp with the X2 sinks
-     - bank 0.220 mA, op-amp 0.381 mA
+     - bank 0.220 mA, op-amp 0.392 mA
    * - atrpga_rtoi, atrpga_vref
      - VDD/10 reference and the mirror line pg, VDD/2 buffer
      - 0.044 mA each
@@ -52,7 +52,7 @@ Block diagram
      - leakage only
 
 The block currents are the idd bench's shares at tt, code 0, in the clean-clone run of
-d78341d (extracted). The total is 3.180 mA at code 0, the largest over the codes.
+b6a6f50 (extracted). The total is 3.195 mA at code 0, the largest over the codes.
 
 Pins
 ----
@@ -99,7 +99,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.356 mA at tt, 0.3557 to 0.3558 mA over the codes (idd bench, run of d78341d). The input resistors carry the
+     - 0.356 mA at tt, 0.3557 to 0.3558 mA over the codes (idd bench, run of b6a6f50). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low
@@ -167,41 +167,40 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
      - model, mean + 3 sigma (dB)
    * - tt
      - 0.035
-     - 0.002
-     - 0.021
+     - 0.0015
+     - 0.013
      - 0.019
-     - 0.075
+     - 0.068
    * - ss_cold
      - 0.034
-     - 0.002
-     - 0.023
-     - 0.013
-     - 0.070
-   * - ss_hot
-     - 0.037
-     - 0.001
-     - 0.068
-     - 0.011
-     - 0.116
-   * - ff_cold
-     - 0.035
-     - 0.002
+     - 0.0013
      - 0.016
+     - 0.013
+     - 0.062
+   * - ss_hot
+     - 0.034
+     - 0.0010
+     - 0.022
+     - 0.011
+     - 0.067
+   * - ff_cold
+     - 0.036
+     - 0.0014
+     - 0.011
      - 0.023
-     - 0.074
+     - 0.070
    * - ff_hot
-     - 0.038
-     - 0.003
-     - 0.031
+     - 0.035
+     - 0.0015
+     - 0.019
      - 0.021
-     - 0.090
+     - 0.075
 
 The shares are worst steps taken one cause at a time, so they do not add exactly to the last
 column, which draws the resistors with the model's loop gain in place. The model's figures
-come from the block runs of ``signoff sim signoff/atrpga.toml model --corner X`` (``make
-records``) on the circuit of commit 88e3ca3, before the cascode bias, the class-AB control and
-the rtoi and vref loads changed; they were not run again on this datasheet's circuit, and the
-same holds for the noise floor below. The transistors' own step error is the step_error row
+come from the block runs of the model bench in the clean-clone run of b6a6f50 (``python3 -m
+atrpga.records`` on those runs, as ``make records`` does on runs of its own), the circuit of
+every other figure here, and so does the noise floor below. The transistors' own step error is the step_error row
 above (gain bench, extracted).
 
 Curves
@@ -235,19 +234,13 @@ Open rows
 
 These items are on the pending list (``signoff/pending``) and are not met:
 
-* noise. 38.7 nV/rtHz at ff_hot against 35 (33.9 at tt). Three recorded attempts did not reach
+* noise. 38.9 nV/rtHz at ff_hot against 35 (34.0 at tt). Three recorded attempts did not reach
   it (design notes, "Noise, attempt 3 of 3"). The op-amps and stage 2 hold several times their
   share, and the floor of every contributor is given below.
-* noise_stage2, the project's own share of the noise for stage 2. 12.5 nV/rtHz at tt and 15.2
+* noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.3
   at ff_hot against 8.
-* hd3_low_100k and hd3_low_1m, HD3 at code 0 with 0.4 Vppd at the output. At 100 kHz it is
-  -48.8 dBc at ss_hot and -42.3 at ff_hot, met at the other corners. At 1 MHz it is -36.3 to
-  -43.2 dBc, met only at ff_cold, because OTA_f's output stage is class A. Use the low codes
-  below 0.4 Vppd where a 9-bit converter follows.
-* The corner crossing of slow devices at 0 C and 1.08 V with low passives, outside the
-  sign-off corners. OTA_c's output common mode settles 49 mV below VDD/2 after power-up, and
-  the +16 to -12 dB change moves it by 50.45 mV against 50 (``make crossings``).
-* The model's HD3. It reads -36.0 dBc at ss_hot, code 14, against the hd3 bench's -50.9, and
-  gives no usable figure at code 0, so use the hd3 rows, not the model, for distortion.
+* The model's HD3. It reads -62.7 dBc at ss_hot, code 14, against the hd3 bench's -65.6, and
+  -26.8 to -45.0 dBc at code 0 against the hd3_low bench's -50.3 to -81.3, so use the hd3 rows,
+  not the model, for distortion.
 
 .. include:: noise_floor.rst

@@ -1,6 +1,6 @@
 .. Written by atrpga/datasheet.py from the sign-off's values; do not edit.
 
-Figures of the clean-clone .ci/run of commit d78341d (signoff run of both configurations, 35 min 19 s wall, 252 CPU-minutes on 8 cores).
+Figures of the clean-clone .ci/run of b6a6f50.
 
 ``signoff/atrpga.toml``
 
@@ -16,32 +16,32 @@ Figures of the clean-clone .ci/run of commit d78341d (signoff run of both config
      - status
    * - function_typical
      - at most 0.5 dB
-     - 0.252
-     - 0.252 at tt
+     - 0.328
+     - 0.328 at tt
      - extracted
      - met
    * - function
      - at most 2 dB
-     - 0.252
-     - 1.72 at ss_hot
+     - 0.328
+     - 1.87 at ss_hot
      - extracted
      - met
    * - step_error
      - at most 0.25 dB
-     - 0.0181
-     - 0.0757 at ff_hot
+     - 0.0362
+     - 0.0444 at ff_hot
      - extracted
      - met
    * - settle_time
      - at most 1 us
-     - 0.0772
-     - 0.111 at ss_hot (vdd=1.08)
+     - 0.0965
+     - 0.164 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm
      - at most 50 mV
-     - 17.1
-     - 22.3 at ss_cold (vdd=1.08)
+     - 15.5
+     - 17.2 at ff_cold (vdd=1.08)
      - extracted
      - met
    * - lv_yield
@@ -52,44 +52,44 @@ Figures of the clean-clone .ci/run of commit d78341d (signoff run of both config
      - met
    * - noise
      - at most 35 nV/rtHz
-     - 33.9
-     - 38.7 at ff_hot
+     - 34
+     - 38.9 at ff_hot
      - extracted
      - pending
    * - supply_current
      - at most 3.2 mA
-     - 3.18
-     - 3.18 at tt
+     - 3.19
+     - 3.19 at tt
      - extracted
      - met
    * - bw_min
      - at least 10 MHz
-     - 20.9
-     - 11.2 at ss_hot
+     - 22.1
+     - 11.7 at ss_hot
      - extracted
      - met
    * - bw_ratio
      - at most 1.35
-     - 1.22
+     - 1.26
      - 1.34 at ff_hot
      - extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 59.8
-     - 55.5 at ff_cold
+     - 64.2
+     - 56.1 at ff_cold
      - extracted
      - met
    * - startup
      - at most 10 us
      - 3.41
-     - 5.7 at ss_cold
+     - 5.77 at ss_cold
      - extracted
      - met
    * - model_bw
      - at most 10 %
-     - 4.77
-     - 5.8 at ss_hot
+     - 3.71
+     - 4.32 at ff_cold
      - model against extracted
      - met
    * - logic_bench
@@ -125,37 +125,37 @@ Figures of the clean-clone .ci/run of commit d78341d (signoff run of both config
    * - hd3
      - at most -50 dBc
      - -
-     - -50.9 at ss_hot
+     - -65.4 at ss_cold
      - extracted
      - stretch, met
    * - settle_time_fast
      - at most 0.2 us
-     - 0.0772
-     - 0.111 at ss_hot (vdd=1.08)
+     - 0.0965
+     - 0.164 at ss_hot (vdd=1.08)
      - extracted
      - stretch, met
    * - noise_stage2
      - at most 8 nV/rtHz
-     - 12.5
-     - 15.2 at ff_hot
+     - 12.6
+     - 15.3 at ff_hot
      - extracted
      - pending
    * - settle_time_down
      - at most 1 us
-     - 0.125
-     - 0.233 at ss_hot (vdd=1.08)
+     - 0.283
+     - 0.425 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm_down
      - at most 50 mV
-     - 24
-     - 33.1 at ss_cold (vdd=1.08)
+     - 16.9
+     - 27.7 at ss_cold (vdd=1.08)
      - extracted
      - met
    * - settle_pg
      - at most 6.5 mV
-     - 1.26
-     - 1.5 at ss_cold (vdd=1.08)
+     - 1.25
+     - 1.47 at ss_cold (vdd=1.08)
      - extracted
      - met
    * - steer_lead
@@ -166,38 +166,38 @@ Figures of the clean-clone .ci/run of commit d78341d (signoff run of both config
      - met
    * - hd3_low_100k
      - at most -50 dBc
-     - -62
-     - -42.3 at ff_hot
+     - -61.8
+     - -50.3 at ss_cold
      - extracted
-     - pending
+     - met
    * - hd3_low_1m
      - at most -50 dBc
-     - -43.2
-     - -36.3 at ss_hot
+     - -68.8
+     - -55.7 at ss_cold
      - extracted
-     - pending
+     - met
    * - idd_off
      - at most 5 uA
-     - 0.104
-     - 0.689 at ff_hot
+     - 0.137
+     - 1.36 at ff_hot
      - extracted
      - met
    * - saturation
      - at least 0 mV
-     - 14
-     - 2.94 at ff_hot (vdd=1.2)
+     - 14.2
+     - 1.73 at ff_hot (vdd=1.2)
      - extracted
      - met
    * - function_low_vdd
      - at most 2 dB
-     - 0.436
-     - 1.72 at ss_hot (vdd=1.08)
+     - 0.533
+     - 1.09 at ff_cold (vdd=1.08)
      - extracted
      - met
    * - step_error_low_vdd
      - at most 0.25 dB
-     - 0.0223
-     - 0.128 at ff_hot (vdd=1.08)
+     - 0.0389
+     - 0.0771 at ff_hot (vdd=1.08)
      - extracted
      - met
 
@@ -215,13 +215,13 @@ Figures of the clean-clone .ci/run of commit d78341d (signoff run of both config
      - status
    * - bank_group_error
      - at most 1 %
-     - 0.149
-     - 0.157 at ff_hot
+     - 0.158
+     - 0.162 at ff_hot
      - extracted
      - met
    * - ota_c_loop_gain
      - at least 60 V/V
-     - 355
-     - 145 at ff_hot
+     - 357
+     - 136 at ff_hot
      - extracted
      - met

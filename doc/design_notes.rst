@@ -1971,3 +1971,23 @@ things that no single-corner run before it had shown:
   control adds a pole-zero pair (5 zeros and 6 poles fitted to 0.1 % with a right-half-plane
   pole, 2.2 % without it). The fit may now take six zeros and seven poles; the model bench at
   tt then gave model_bw 3.78 %.
+
+Whole run after the class-AB stages
+-----------------------------------
+
+The clean-clone `.ci/run` of b6a6f50 passed (rc 0) in 25 min 19 s wall and 169 CPU-minutes on
+8 cores (spec check 1263 s, the IP's faults 204 s). `signoff run signoff/atrpga.toml` ended
+SIGNOFF OPEN with noise (38.9 nV/rtHz at ff_hot) and noise_stage2 (15.3 at ff_hot) failing,
+both on the pending list, and `signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS
+(ota_c_loop_gain 136.3 at ff_hot, bank_group_error 0.16 % at most). In that run hd3_low_100k
+is -50.3 dBc at ss_cold and -57.8 to -72.8 elsewhere, hd3_low_1m -55.7 to -81.3, bw_ratio
+1.338 at ff_hot, bw_min 11.74 MHz at ss_hot, phase_margin 56.1 degrees at ff_cold, the least
+saturation margin 1.7 mV (OTA_c's X1 sink xm15p, ff_hot, 1.2 V) and supply_current 3.195 mA.
+The CI time is within its 30 minutes again, so it left the pending list.
+
+The model records and the noise floor were made from that run's model bench at each corner
+(`python3 -m atrpga.records` and `python3 -m atrpga.floor` on copies of its run folders). The
+model's HD3 at 0.4 Vppd reads -61.3 to -97.7 dBc at code 14 and -26.8 to -45.0 dBc at code 0,
+against the transistors' -65.6 (hd3, ss_hot) and -50.3 to -81.3 (hd3_low), so model_hd3 stays
+on the pending list. The floor of every contributor at ff_hot is 34.97 nV/rtHz, with the same
+assumptions as before.

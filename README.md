@@ -26,22 +26,23 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 run that made it and whether it comes from the model, the extracted core or the logic's own
 benches, with the error budget, the noise floor of every contributor and the main curves. Its
 figure tables are written by `atrpga/datasheet.py` from the sign-off values of the clean-clone
-`.ci/run` of commit d78341d, which passed (rc 0) in 35 min 19 s wall and 252 CPU-minutes (user plus
-system) on this machine's 8 cores, with the spec check at 1852 s and the three planted faults
-of the IP at 215 s. In that run `signoff run signoff/atrpga.toml` ended SIGNOFF OPEN, every
-failure on the pending list, and `signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS (zero
-DRC errors in the KLayout and Magic decks for the drawn bank and OTA_c, an LVS match for both,
-the planted layout fault caught).
+`.ci/run` of commit b6a6f50, which passed (rc 0) in 25 min 19 s wall and 169 CPU-minutes (user plus
+system) on this machine's 8 cores, with the spec check at 1263 s and the three planted faults
+of the IP at 204 s. In that run `signoff run signoff/atrpga.toml` ended SIGNOFF OPEN, noise and
+noise_stage2 failing and both on the pending list, and `signoff run signoff/atrpga_core.toml`
+ended SIGNOFF PASS (zero DRC errors in the KLayout and Magic decks for the drawn bank and OTA_c,
+an LVS match for both, the planted layout fault caught).
 
-Every binding row of the specification is met at every corner but noise (38.7 nV/rtHz at ff_hot
-against 35, 33.9 at tt). The project's own rows add function and step error at 1.08 V at every
-corner (worst 1.72 dB and 0.128 dB), VDS - VDSAT of every transistor meant to be saturated at
-codes 0 and 14 and at 1.08, 1.2 and 1.32 V at every corner (least margin 2.9 mV, an X1 sink at
-ff_hot), and HD3 at code 0 with 0.4 Vppd out. That HD3 is met at 100 kHz at three corners
-(-42.3 dBc at ff_hot) and at 1 MHz only at ff_cold, because OTA_f's output is still class A;
-both rows, noise_stage2, one corner crossing and the CI time (35 min against 30) are open, and the model's HD3 does not agree
-with the transistors. `signoff/pending` gives each figure and its cause. The model's -3 dB
-bandwidth agrees with the transistors within 5.8 % at every code and corner (model_bw), the
+Every binding row of the specification is met at every corner but noise (38.9 nV/rtHz at ff_hot
+against 35, 34.0 at tt). The project's own rows add function and step error at 1.08 V at every
+corner (worst 1.87 dB at ss_hot and 0.077 dB at ff_hot, the ss corners running at 1.08 V in
+the function and step error rows' own runs), VDS - VDSAT of every transistor meant to be saturated at
+codes 0 and 14 and at 1.08, 1.2 and 1.32 V at every corner (least margin 1.7 mV, an X1 sink at
+ff_hot, 1.2 V), and HD3 at code 0 with 0.4 Vppd out, met at every corner with class-AB output
+stages in both op-amps (worst -50.3 dBc at 100 kHz and -55.7 dBc at 1 MHz, both at ss_cold).
+noise_stage2 is open, and the model's HD3 does not agree with the transistors.
+`signoff/pending` gives each figure and its cause. The model's -3 dB bandwidth agrees with the
+transistors within 4.4 % at every code and corner (model_bw), the
 control logic passes its Icarus bench and reset test, and the stock OpenROAD flow routes it with
 no violation and positive slack at the slow and fast Liberty corners.
 
