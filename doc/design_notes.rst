@@ -1984,6 +1984,8 @@ is -50.3 dBc at ss_cold and -57.8 to -72.8 elsewhere, hd3_low_1m -55.7 to -81.3,
 1.338 at ff_hot, bw_min 11.74 MHz at ss_hot, phase_margin 56.1 degrees at ff_cold, the least
 saturation margin 1.7 mV (OTA_c's X1 sink xm15p, ff_hot, 1.2 V) and supply_current 3.195 mA.
 The CI time is within its 30 minutes again, so it left the pending list.
+`make crossings` on this circuit (commit 85b09d3, documents only after b6a6f50) met all 44 rows
+at the four crossings; at x_ss_rc_low settle_cm_down is 34.7 mV and startup 4.25 us.
 
 The model records and the noise floor were made from that run's model bench at each corner
 (`python3 -m atrpga.records` and `python3 -m atrpga.floor` on copies of its run folders). The
