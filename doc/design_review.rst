@@ -160,8 +160,9 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
        kept in its linear region so its drain follows the sinks' VDSAT, plus a margin
        resistor, fed by a low-VDSAT pMOS source; function and step_error judged at 1.08 V at
        every corner as rows of the project's own.
-     - function and gain benches at 1.08 V, every corner (function_low_vdd,
-       step_error_low_vdd); saturation bench; make crossings
+     - function and gain benches at 1.08 V, every corner (function_low_vdd and
+       step_error_low_vdd at tt, ff_cold and ff_hot; function and step_error at the ss
+       corners, which run at 1.08 V); saturation bench; make crossings
    * - R17
      - Below about 0.7 MHz OTA_c's class-AB nMOS held its quiescent current, because its gate
        followed the pMOS gate only through a capacitor, and OTA_f's output was class A. At
