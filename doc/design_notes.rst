@@ -1993,3 +1993,36 @@ model's HD3 at 0.4 Vppd reads -61.3 to -97.7 dBc at code 14 and -26.8 to -45.0 d
 against the transistors' -65.6 (hd3, ss_hot) and -50.3 to -81.3 (hd3_low), so model_hd3 stays
 on the pending list. The floor of every contributor at ff_hot is 34.97 nV/rtHz, with the same
 assumptions as before.
+
+Bandwidth at fast devices against high passives
+-----------------------------------------------
+
+`make crossings` now runs the bw bench as well. At x_ff_rc_high (ff, 1.32 V, 70 C, res and cap
+high) bw_min was 8.98 MHz at code 14, under the 10 MHz row, with OTA_c and bank_c extracted.
+Cause: at fast devices and 70 C OTA_c's input pair has VDS 0.14 V and gm/gds about 5, so at the
+folding node its own conductance took about half the signal current from the 4 Iu cascode
+(gm 0.64 mS against the pair's 0.50 mS); the bias currents and the MIM capacitors at their high
+corners add to it. At ss, 1.08 V, 70 C the same split is about 0.68.
+
+Changes (branch bw_fix, not yet through a whole CI run):
+
+* OTA_c's tail from 32 to 28 pg units and its pMOS loads from 4 to 6 Iu, so the supply current
+  stays; cascodes 6 Iu on 34 um; the cascode replica xmb4 at two thirds of their density, which
+  sets the folding nodes about 15 mV lower; xm9c at the cascodes' density.
+* The loads at L = 2 and W 960 um: 1440 um at L = 3 put more drawn capacitance on ap and an;
+  with the same shunt bw_ratio at ff_hot was 1.326 there against 1.288 at L = 2 (scratch run of
+  the bw deck with the shunt cut to 24 units, and the bw bench, both extracted).
+* A 24-unit (32.4k) differential shunt from x1p to x1n in the coarse network, which lowers beta
+  most at the high codes and brings codes 9 to 11 down toward codes 0 to 2 at the fast corners.
+
+Single-bench runs with OTA_c redrawn and extracted (`signoff sim crossings/atrpga_crossings.toml`):
+bw_min 10.57 MHz at x_ff_rc_high (ratio 1.193), ratio 1.288 at ff_hot and 1.277 at
+x_ff_hot_low, bw_min 11.82 MHz at ss_hot; phase_margin 60.8 degrees at ff_cold (56.1 before);
+supply_current 3.181 mA at tt; saturation least 7.2 mV (ff_hot, 1.08 V) and 9.9 mV (ss_hot,
+1.08 V); noise 38.98 nV/rtHz at ff_hot (38.88 before). DRC 0 and LVS match for both drawn cells.
+Not run on this circuit yet: pm at the other corners and crossings, settle, step error, HD3,
+lvyield, startup, the core benches, the model.
+
+Found in the same study and not mended: at ff, 1.08 V, 70 C with high passives bw_min is 6.94 MHz
+on the old circuit (scratch run, `--at vdd=1.08` at x_ff_rc_high); a scratch run of an earlier
+form of these changes gave 8.60 MHz. That mix is not yet a crossing row.
