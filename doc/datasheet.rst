@@ -40,7 +40,7 @@ Block diagram
    * - atrpga_rnet_c, atrpga_bank_c, atrpga_ota_c
      - coarse stage: input resistor RA, feedback and shunt groups, steered group currents,
        two-stage Miller op-amp with the X1 sinks (drawn)
-     - bank 1.650 mA, op-amp 0.844 mA
+     - bank 1.652 mA, op-amp 0.830 mA
    * - atrpga_rnet_f, atrpga_bank_f, atrpga_ota_f
      - fine stage: Rin2, feedback and shunt groups, steered currents, op-amp with the X2 sinks
      - bank 0.220 mA, op-amp 0.392 mA
@@ -51,8 +51,8 @@ Block diagram
      - gain decode and make-before-break select drivers in kit standard cells
      - leakage only
 
-The block currents are the idd bench's shares at tt, code 0, in the clean-clone run of
-b6a6f50 (extracted). The total is 3.195 mA at code 0, the largest over the codes.
+The block currents are the idd bench's shares at tt, code 12, in the clean-clone run of
+87bfdc6 (extracted). The total is 3.181 mA at code 12, the largest over the codes.
 
 Pins
 ----
@@ -99,7 +99,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.356 mA at tt, 0.3557 to 0.3558 mA over the codes (idd bench, run of b6a6f50). The input resistors carry the
+     - 0.349 mA at tt, 0.3491 to 0.3492 mA over the codes (idd bench, run of 87bfdc6). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low
@@ -130,7 +130,7 @@ against extracted" compares the model with such a run.
 .. include:: datasheet_figures.rst
 
 The model's own figures (bandwidth per code, noise per contributor, offset, settling and the
-c = 4 beta pole at 23 to 26 MHz) are in the design notes, "Model of the bandwidth" and "Model
+c = 4 beta pole at 24 to 30 MHz) are in the design notes, "Model of the bandwidth" and "Model
 records".
 
 Error budget
@@ -166,39 +166,39 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
      - networks alone (dB)
      - model, mean + 3 sigma (dB)
    * - tt
-     - 0.035
+     - 0.037
      - 0.0015
-     - 0.013
+     - 0.032
      - 0.019
-     - 0.068
+     - 0.088
    * - ss_cold
-     - 0.034
+     - 0.037
      - 0.0013
-     - 0.016
+     - 0.035
      - 0.013
-     - 0.062
+     - 0.084
    * - ss_hot
-     - 0.034
+     - 0.037
      - 0.0010
-     - 0.022
+     - 0.049
      - 0.011
-     - 0.067
+     - 0.098
    * - ff_cold
      - 0.036
-     - 0.0014
-     - 0.011
-     - 0.023
-     - 0.070
-   * - ff_hot
-     - 0.035
      - 0.0015
-     - 0.019
+     - 0.027
+     - 0.023
+     - 0.086
+   * - ff_hot
+     - 0.037
+     - 0.0016
+     - 0.043
      - 0.021
-     - 0.075
+     - 0.101
 
 The shares are worst steps taken one cause at a time, so they do not add exactly to the last
 column, which draws the resistors with the model's loop gain in place. The model's figures
-come from the block runs of the model bench in the clean-clone run of b6a6f50 (``python3 -m
+come from the block runs of the model bench in the clean-clone run of 87bfdc6 (``python3 -m
 atrpga.records`` on those runs, as ``make records`` does on runs of its own), the circuit of
 every other figure here, and so does the noise floor below. The transistors' own step error is the step_error row
 above (gain bench, extracted).
@@ -234,13 +234,15 @@ Open rows
 
 These items are on the pending list (``signoff/pending``) and are not met:
 
-* noise. 38.9 nV/rtHz at ff_hot against 35 (34.0 at tt). Three recorded attempts did not reach
+* noise. 39.0 nV/rtHz at ff_hot against 35 (34.4 at tt). Three recorded attempts did not reach
   it (design notes, "Noise, attempt 3 of 3"). The op-amps and stage 2 hold several times their
   share, and the floor of every contributor is given below.
 * noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.3
   at ff_hot against 8.
-* The model's HD3. It reads -62.7 dBc at ss_hot, code 14, against the hd3 bench's -65.6, and
-  -26.8 to -45.0 dBc at code 0 against the hd3_low bench's -50.3 to -81.3, so use the hd3 rows,
-  not the model, for distortion.
+* The model's HD3. It reads -65.2 dBc at ss_hot, code 14, against the hd3 bench's -65.6, and
+  -21.0 to -39.5 dBc at code 0 against the hd3_low bench's -53.2 to -68.8 at 100 kHz, so use the
+  hd3 rows, not the model, for distortion.
+* bw_min at the corner crossing of fast devices, 1.08 V and 70 C against high passives
+  (``make crossings``, outside CI): 8.37 MHz against 10, not yet mended.
 
 .. include:: noise_floor.rst

@@ -1,6 +1,6 @@
 .. Written by atrpga/datasheet.py from the sign-off's values; do not edit.
 
-Figures of the clean-clone .ci/run of b6a6f50.
+Figures of the clean-clone .ci/run of 87bfdc6.
 
 ``signoff/atrpga.toml``
 
@@ -16,32 +16,32 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - status
    * - function_typical
      - at most 0.5 dB
-     - 0.328
-     - 0.328 at tt
+     - 0.311
+     - 0.311 at tt
      - extracted
      - met
    * - function
      - at most 2 dB
-     - 0.328
-     - 1.87 at ss_hot
+     - 0.311
+     - 1.86 at ss_hot
      - extracted
      - met
    * - step_error
      - at most 0.25 dB
-     - 0.0362
-     - 0.0444 at ff_hot
+     - 0.0599
+     - 0.075 at ff_hot
      - extracted
      - met
    * - settle_time
      - at most 1 us
-     - 0.0965
-     - 0.164 at ss_hot (vdd=1.08)
+     - 0.0923
+     - 0.157 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm
      - at most 50 mV
-     - 15.5
-     - 17.2 at ff_cold (vdd=1.08)
+     - 15.4
+     - 17.3 at ff_cold (vdd=1.08)
      - extracted
      - met
    * - lv_yield
@@ -52,44 +52,44 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - met
    * - noise
      - at most 35 nV/rtHz
-     - 34
-     - 38.9 at ff_hot
+     - 34.4
+     - 39 at ff_hot
      - extracted
      - pending
    * - supply_current
      - at most 3.2 mA
-     - 3.19
-     - 3.19 at tt
+     - 3.18
+     - 3.18 at tt
      - extracted
      - met
    * - bw_min
      - at least 10 MHz
-     - 22.1
-     - 11.7 at ss_hot
+     - 20.9
+     - 11.8 at ss_hot
      - extracted
      - met
    * - bw_ratio
      - at most 1.35
-     - 1.26
-     - 1.34 at ff_hot
+     - 1.24
+     - 1.29 at ff_hot
      - extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 64.2
-     - 56.1 at ff_cold
+     - 64.1
+     - 57.6 at ss_cold
      - extracted
      - met
    * - startup
      - at most 10 us
-     - 3.41
+     - 3.4
      - 5.77 at ss_cold
      - extracted
      - met
    * - model_bw
      - at most 10 %
-     - 3.71
-     - 4.32 at ff_cold
+     - 3.21
+     - 4.27 at ss_hot
      - model against extracted
      - met
    * - logic_bench
@@ -125,13 +125,13 @@ Figures of the clean-clone .ci/run of b6a6f50.
    * - hd3
      - at most -50 dBc
      - -
-     - -65.4 at ss_cold
+     - -65.5 at ss_cold
      - extracted
      - stretch, met
    * - settle_time_fast
      - at most 0.2 us
-     - 0.0965
-     - 0.164 at ss_hot (vdd=1.08)
+     - 0.0923
+     - 0.157 at ss_hot (vdd=1.08)
      - extracted
      - stretch, met
    * - noise_stage2
@@ -142,8 +142,8 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - pending
    * - settle_time_down
      - at most 1 us
-     - 0.283
-     - 0.425 at ss_hot (vdd=1.08)
+     - 0.287
+     - 0.427 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm_down
@@ -154,8 +154,8 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - met
    * - settle_pg
      - at most 6.5 mV
-     - 1.25
-     - 1.47 at ss_cold (vdd=1.08)
+     - 1.28
+     - 1.5 at ss_cold (vdd=1.08)
      - extracted
      - met
    * - steer_lead
@@ -166,38 +166,38 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - met
    * - hd3_low_100k
      - at most -50 dBc
-     - -61.8
-     - -50.3 at ss_cold
+     - -65.9
+     - -53.2 at ff_hot
      - extracted
      - met
    * - hd3_low_1m
      - at most -50 dBc
-     - -68.8
-     - -55.7 at ss_cold
+     - -66.7
+     - -55.9 at ss_cold
      - extracted
      - met
    * - idd_off
      - at most 5 uA
-     - 0.137
-     - 1.36 at ff_hot
+     - 0.131
+     - 1.35 at ff_hot
      - extracted
      - met
    * - saturation
      - at least 0 mV
      - 14.2
-     - 1.73 at ff_hot (vdd=1.2)
+     - 6.69 at ff_cold (vdd=1.08)
      - extracted
      - met
    * - function_low_vdd
      - at most 2 dB
-     - 0.533
-     - 1.09 at ff_cold (vdd=1.08)
+     - 0.518
+     - 1.17 at ff_hot (vdd=1.08)
      - extracted
      - met
    * - step_error_low_vdd
      - at most 0.25 dB
-     - 0.0389
-     - 0.0771 at ff_hot (vdd=1.08)
+     - 0.0699
+     - 0.136 at ff_hot (vdd=1.08)
      - extracted
      - met
 
@@ -215,13 +215,13 @@ Figures of the clean-clone .ci/run of b6a6f50.
      - status
    * - bank_group_error
      - at most 1 %
-     - 0.158
-     - 0.162 at ff_hot
+     - 0.155
+     - 0.163 at ff_hot
      - extracted
      - met
    * - ota_c_loop_gain
      - at least 60 V/V
-     - 357
-     - 136 at ff_hot
+     - 197
+     - 103 at ff_hot
      - extracted
      - met

@@ -2004,25 +2004,31 @@ folding node its own conductance took about half the signal current from the 4 I
 (gm 0.64 mS against the pair's 0.50 mS); the bias currents and the MIM capacitors at their high
 corners add to it. At ss, 1.08 V, 70 C the same split is about 0.68.
 
-Changes (branch bw_fix, not yet through a whole CI run):
+Changes:
 
 * OTA_c's tail from 32 to 28 pg units and its pMOS loads from 4 to 6 Iu, so the supply current
   stays; cascodes 6 Iu on 34 um; the cascode replica xmb4 at two thirds of their density, which
-  sets the folding nodes about 15 mV lower; xm9c at the cascodes' density.
+  sets the folding nodes about 15 mV lower (an estimate); xm9c at the cascodes' density.
 * The loads at L = 2 and W 960 um: 1440 um at L = 3 put more drawn capacitance on ap and an;
   with the same shunt bw_ratio at ff_hot was 1.326 there against 1.288 at L = 2 (scratch run of
   the bw deck with the shunt cut to 24 units, and the bw bench, both extracted).
 * A 24-unit (32.4k) differential shunt from x1p to x1n in the coarse network, which lowers beta
   most at the high codes and brings codes 9 to 11 down toward codes 0 to 2 at the fast corners.
 
-Single-bench runs with OTA_c redrawn and extracted (`signoff sim crossings/atrpga_crossings.toml`):
-bw_min 10.57 MHz at x_ff_rc_high (ratio 1.193), ratio 1.288 at ff_hot and 1.277 at
-x_ff_hot_low, bw_min 11.82 MHz at ss_hot; phase_margin 60.8 degrees at ff_cold (56.1 before);
-supply_current 3.181 mA at tt; saturation least 7.2 mV (ff_hot, 1.08 V) and 9.9 mV (ss_hot,
-1.08 V); noise 38.98 nV/rtHz at ff_hot (38.88 before). DRC 0 and LVS match for both drawn cells.
-Not run on this circuit yet: pm at the other corners and crossings, settle, step error, HD3,
-lvyield, startup, the core benches, the model.
+OTA_c is redrawn (DRC 0, LVS match). The clean-clone `.ci/run` of 87bfdc6 passed (rc 0) in 34 min
+56 s wall and 192 CPU-minutes, with scratch simulations sharing the 8 cores for most of it (spec
+check 1733 s, the IP's faults 309 s); `signoff run signoff/atrpga.toml` ended SIGNOFF OPEN with
+noise and noise_stage2 failing, both pending, and signoff/atrpga_core.toml SIGNOFF PASS. In that
+run (OTA_c and bank_c extracted) bw_min is 11.82 MHz at ss_hot, bw_ratio 1.288 at ff_hot,
+phase_margin 57.6 degrees at ss_cold and 60.8 at ff_cold (56.1 before), supply_current 3.181 mA
+at tt, the least saturation margin 6.7 mV (ff_cold, 1.08 V), noise 38.98 nV/rtHz at ff_hot
+(38.88 before), hd3_low_100k -53.2 dBc at ff_hot and hd3_low_1m -55.9 dBc at ss_cold, step error
+at 1.08 V 0.136 dB at ff_hot (0.077 before), ota_c_loop_gain 103.5 at ff_hot (136.3 before) and
+model_bw 4.27 %.
 
-Found in the same study and not mended: at ff, 1.08 V, 70 C with high passives bw_min is 6.94 MHz
-on the old circuit (scratch run, `--at vdd=1.08` at x_ff_rc_high); a scratch run of an earlier
-form of these changes gave 8.60 MHz. That mix is not yet a crossing row.
+`make crossings` on 87bfdc6 (gain, bw, settle and startup at the five crossings of
+crossings/atrpga_crossings.toml, OTA_c and bank_c extracted) met 64 of 65 rows. At x_ff_rc_high
+bw_min is 10.57 MHz (ratio 1.193). The one miss is the fifth crossing, added with this change:
+ff, 1.08 V, 70 C with high passives (x_ff_rc_high_low) gives bw_min 8.37 MHz (6.94 on the
+circuit before), because the bias currents follow VDD/10 over a res_high_po unit and are least
+there. It is on the pending list, not yet mended.

@@ -7,7 +7,7 @@ reading of the plan later added case S1, and a reading of the first cut (netlist
 measurement code and notes, with a device-level noise check of the sinks) added R9 to R15. A
 reading of the design with every corner closed and the coarse core drawn (netlists, benches,
 measurement code, notes and the logs of a whole clean-clone sign-off run, with three decks of
-its own for R17) added R16 to R20.
+its own for R17) added R16 to R20, and a run of the bw bench at the corner crossings added R21.
 Each finding below is a failing case that the plan
 was changed for, with the bench or run of this project that covers it. A bench named here
 runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
@@ -205,3 +205,9 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
        each op-amp's own five largest devices; the floor of every contributor at its present
        current, and the supply a lower figure would cost, computed from the model.
      - noise bench; make floor (doc/noise_floor.rst)
+   * - R21
+     - At ff, 1.32 V, 70 C, high passives, bw_min was 8.98 MHz: OTA_c's pair (VDS 0.14 V)
+       lost half its signal current at the folding node.
+     - fails bw_min
+     - Cascodes and loads 6 Iu, tail 28 units, 32.4k X1 shunt.
+     - make crossings, bw bench
