@@ -114,7 +114,7 @@ pending:
 
 # corner crossings, outside CI: the short benches at the corners of crossings/, failures kept
 CROSSING_CORNERS := x_ss_cold x_ff_hot_low x_ss_rc_low x_ff_rc_high x_ff_rc_high_low
-CROSSING_BENCHES := gain bw settle startup
+CROSSING_BENCHES := gain bw settle startup pm
 CROSSING_LOGS := $(foreach corner,$(CROSSING_CORNERS),$(foreach bench,$(CROSSING_BENCHES),build/crossings/$(bench)_$(corner).log))
 
 crossings: $(CROSSING_LOGS)

@@ -80,7 +80,7 @@ command, the project's sign-off tool. Only a run that ends in `SIGNOFF PASS` is 
 | `make flow` | takes the control logic through the kit's stock OpenROAD flow (sky130hd), times it at the slow and fast Liberty corners and compares the routed cells with the SPICE (`flow/run_flow.py`) |
 | `make records` | outside CI: the model bench at every corner, then the model's long records (HD3 against output level, noise spectra of every code, step error over 1000 mismatch draws) in `build/records/` (`atrpga/records.py`) |
 | `make datasheet-plots` | after `make test`: copies the datasheet's curves from the sign-off's runs at tt into `doc/` |
-| `make crossings` | outside CI: the gain, bw, settle and startup benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
+| `make crossings` | outside CI: the gain, bw, settle, startup and pm benches at the corner crossings of `crossings/atrpga_crossings.toml`, failures kept in `build/crossings/` |
 | `make floor` | outside CI, after `make records`: the noise floor of every contributor at its present current, from the model, written to `doc/noise_floor.rst` (`atrpga/floor.py`) |
 
 `.ci/run` installs what these use, calls `make` and `make test`, and prints its wall time.
