@@ -577,8 +577,8 @@ def render(results, scales, headroom):
               f"total to the limit, to bring the floor's total to the limit, and to bring the floor {LOWER_BY_NV:g} "
               "nV/rtHz lower. A scale of 1 or more costs nothing, and n/a means that the scale alone cannot "
               "reach the figure (Rin1 would fall below the source's 2.5 kOhm, or the other terms alone exceed "
-              "it). The supply row holds at tt only, where the clean-clone sign-off run of 87bfdc6 measured "
-              "3.181 mA against the 3.2 mA limit (idd bench, extracted), so 0.019 mA is all that is left.", ""]
+              "it). The supply row holds at tt only, where the clean-clone sign-off run of 185386b measured "
+              "3.182 mA against the 3.2 mA limit (idd bench, extracted), so 0.018 mA is all that is left.", ""]
 
     def cell(entry):
         scale, cost = entry

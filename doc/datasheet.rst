@@ -52,7 +52,7 @@ Block diagram
      - leakage only
 
 The block currents are the idd bench's shares at tt, code 12, in the clean-clone run of
-87bfdc6 (extracted). The total is 3.181 mA at code 12, the largest over the codes.
+185386b (extracted). The total is 3.182 mA at code 12, the largest over the codes.
 
 Pins
 ----
@@ -99,7 +99,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.349 mA at tt, 0.3491 to 0.3492 mA over the codes (idd bench, run of 87bfdc6). The input resistors carry the
+     - 0.349 mA at tt, 0.3491 to 0.3492 mA over the codes (idd bench, run of 185386b). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low
@@ -132,6 +132,12 @@ against extracted" compares the model with such a run.
 The model's own figures (bandwidth per code, noise per contributor, offset, settling and the
 c = 4 beta pole at 24 to 30 MHz) are in the design notes, "Model of the bandwidth" and "Model
 records".
+
+Outside CI, ``make crossings`` runs the gain, bw, settle, startup and pm benches at five corner
+crossings that the sign-off corners do not pair (crossings/atrpga_crossings.toml). On 185386b it
+met 69 of 70 rows: phase_margin is 55.5 degrees at slow devices, 1.08 V, 0 C against low
+passives (the fine output common-mode loop 58.1), and bw_min 10.55 MHz at fast devices, 1.32 V,
+70 C against high passives. The one miss, bw_min at 1.08 V there, is under Open rows.
 
 Error budget
 ------------
@@ -172,7 +178,7 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
      - 0.019
      - 0.088
    * - ss_cold
-     - 0.037
+     - 0.036
      - 0.0013
      - 0.035
      - 0.013
@@ -180,7 +186,7 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
    * - ss_hot
      - 0.037
      - 0.0010
-     - 0.049
+     - 0.050
      - 0.011
      - 0.098
    * - ff_cold
@@ -192,13 +198,13 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
    * - ff_hot
      - 0.037
      - 0.0016
-     - 0.043
+     - 0.044
      - 0.021
      - 0.101
 
 The shares are worst steps taken one cause at a time, so they do not add exactly to the last
 column, which draws the resistors with the model's loop gain in place. The model's figures
-come from the block runs of the model bench in the clean-clone run of 87bfdc6 (``python3 -m
+come from the block runs of the model bench in the clean-clone run of 185386b (``python3 -m
 atrpga.records`` on those runs, as ``make records`` does on runs of its own), the circuit of
 every other figure here, and so does the noise floor below. The transistors' own step error is the step_error row
 above (gain bench, extracted).
@@ -239,10 +245,10 @@ These items are on the pending list (``signoff/pending``) and are not met:
   share, and the floor of every contributor is given below.
 * noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.3
   at ff_hot against 8.
-* The model's HD3. It reads -65.2 dBc at ss_hot, code 14, against the hd3 bench's -65.6, and
-  -21.0 to -39.5 dBc at code 0 against the hd3_low bench's -53.2 to -68.8 at 100 kHz, so use the
+* The model's HD3. It reads -66.7 dBc at ss_hot, code 14, against the hd3 bench's -64.6, and
+  -21.1 to -39.7 dBc at code 0 against the hd3_low bench's -53.2 to -68.7 at 100 kHz, so use the
   hd3 rows, not the model, for distortion.
 * bw_min at the corner crossing of fast devices, 1.08 V and 70 C against high passives
-  (``make crossings``, outside CI): 8.37 MHz against 10, not yet mended.
+  (``make crossings``, outside CI): 8.30 MHz against 10, not yet mended.
 
 .. include:: noise_floor.rst

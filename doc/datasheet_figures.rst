@@ -1,6 +1,6 @@
 .. Written by atrpga/datasheet.py from the sign-off's values; do not edit.
 
-Figures of the clean-clone .ci/run of 87bfdc6.
+Figures of the clean-clone .ci/run of 185386b.
 
 ``signoff/atrpga.toml``
 
@@ -28,19 +28,19 @@ Figures of the clean-clone .ci/run of 87bfdc6.
      - met
    * - step_error
      - at most 0.25 dB
-     - 0.0599
-     - 0.075 at ff_hot
+     - 0.06
+     - 0.0756 at ff_hot
      - extracted
      - met
    * - settle_time
      - at most 1 us
-     - 0.0923
-     - 0.157 at ss_hot (vdd=1.08)
+     - 0.0958
+     - 0.162 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm
      - at most 50 mV
-     - 15.4
+     - 15.5
      - 17.3 at ff_cold (vdd=1.08)
      - extracted
      - met
@@ -64,32 +64,32 @@ Figures of the clean-clone .ci/run of 87bfdc6.
      - met
    * - bw_min
      - at least 10 MHz
-     - 20.9
+     - 20.8
      - 11.8 at ss_hot
      - extracted
      - met
    * - bw_ratio
      - at most 1.35
      - 1.24
-     - 1.29 at ff_hot
+     - 1.28 at ff_hot
      - extracted
      - met
    * - phase_margin
      - at least 55 deg
-     - 64.1
-     - 57.6 at ss_cold
+     - 64.2
+     - 60.8 at ff_cold
      - extracted
      - met
    * - startup
      - at most 10 us
-     - 3.4
-     - 5.77 at ss_cold
+     - 3.48
+     - 6.19 at ss_cold
      - extracted
      - met
    * - model_bw
      - at most 10 %
-     - 3.21
-     - 4.27 at ss_hot
+     - 3.22
+     - 4.31 at ss_hot
      - model against extracted
      - met
    * - logic_bench
@@ -125,13 +125,13 @@ Figures of the clean-clone .ci/run of 87bfdc6.
    * - hd3
      - at most -50 dBc
      - -
-     - -65.5 at ss_cold
+     - -64.4 at ss_cold
      - extracted
      - stretch, met
    * - settle_time_fast
      - at most 0.2 us
-     - 0.0923
-     - 0.157 at ss_hot (vdd=1.08)
+     - 0.0958
+     - 0.162 at ss_hot (vdd=1.08)
      - extracted
      - stretch, met
    * - noise_stage2
@@ -142,14 +142,14 @@ Figures of the clean-clone .ci/run of 87bfdc6.
      - pending
    * - settle_time_down
      - at most 1 us
-     - 0.287
-     - 0.427 at ss_hot (vdd=1.08)
+     - 0.289
+     - 0.429 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm_down
      - at most 50 mV
      - 16.9
-     - 27.7 at ss_cold (vdd=1.08)
+     - 27.8 at ss_cold (vdd=1.08)
      - extracted
      - met
    * - settle_pg
@@ -166,38 +166,38 @@ Figures of the clean-clone .ci/run of 87bfdc6.
      - met
    * - hd3_low_100k
      - at most -50 dBc
-     - -65.9
+     - -65.7
      - -53.2 at ff_hot
      - extracted
      - met
    * - hd3_low_1m
      - at most -50 dBc
-     - -66.7
-     - -55.9 at ss_cold
+     - -67.1
+     - -56.7 at ss_hot
      - extracted
      - met
    * - idd_off
      - at most 5 uA
      - 0.131
-     - 1.35 at ff_hot
+     - 1.36 at ff_hot
      - extracted
      - met
    * - saturation
      - at least 0 mV
-     - 14.2
-     - 6.69 at ff_cold (vdd=1.08)
+     - 14
+     - 6.51 at ss_cold (vdd=1.08)
      - extracted
      - met
    * - function_low_vdd
      - at most 2 dB
-     - 0.518
-     - 1.17 at ff_hot (vdd=1.08)
+     - 0.519
+     - 1.18 at ff_hot (vdd=1.08)
      - extracted
      - met
    * - step_error_low_vdd
      - at most 0.25 dB
-     - 0.0699
-     - 0.136 at ff_hot (vdd=1.08)
+     - 0.0698
+     - 0.139 at ff_hot (vdd=1.08)
      - extracted
      - met
 

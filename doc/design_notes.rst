@@ -2032,3 +2032,61 @@ bw_min is 10.57 MHz (ratio 1.193). The one miss is the fifth crossing, added wit
 ff, 1.08 V, 70 C with high passives (x_ff_rc_high_low) gives bw_min 8.37 MHz (6.94 on the
 circuit before), because the bias currents follow VDD/10 over a res_high_po unit and are least
 there. It is on the pending list, not yet mended.
+
+Fine output CM loop at slow devices against low passives
+--------------------------------------------------------
+
+`make crossings` now runs the pm bench as well. At x_ss_rc_low (ss, 1.08 V, 0 C, res and cap low)
+the fine stage's output common-mode loop kept 50.3 degrees at fine code 0 (crossing 3.69 MHz),
+51.8 and 53.1 at fine codes 1 and 2, under the 55 of phase_margin (pm bench on 87bfdc6, OTA_c
+and bank_c extracted); at ss_cold the same loop kept 57.6.
+
+Cause, from scratch runs of the pm deck at that crossing, fine code 0: the loop's phase sits
+near -130 degrees from 2 to 10 MHz, and three lags add at its crossing. By the device ratios the
+class-AB control moves the output nMOS current at DC by about 2.3 times the pMOS current's
+change, while above a few MHz the coupling capacitor gives the nMOS gate about 0.96 of ap's
+swing, so the output stage's transconductance falls across a pole and zero near the crossing
+(without the coupling capacitors the loop kept 59.4 degrees). The slow CM path, an integrator,
+still lags at 3.7 MHz (a lag capacitor twice as large gave 56.5 degrees). The slow pair's 20 um2
+of gate on scm divides the sensed common mode against the sense capacitors and adds its own lag
+(the pair at W 5 alone gave 56.2). The low passives raise the bias
+currents, so the crossing moves from 3.0 MHz (ss_cold) to 3.7 MHz, while these lags stay.
+
+Tried in the same scratch runs and not kept (fine output CM loop at code 0 unless stated):
+
+* The class-AB mirror at W 1.5 with a 5.6 um feed, which keeps the quiescent current: 59.5
+  degrees, but bw_min at ss_hot fell to 10.22 MHz (11.82), and W 2 with a 6.5 um feed gave 56.6
+  and 10.65 MHz (bw bench).
+* No coupling capacitors: 59.4 degrees, but bw_ratio 1.43 at ff_hot (bw bench).
+* 50k between the control and the nMOS gate, as in OTA_c: 50.2 degrees.
+* Sense capacitors of 20 um with the trim resistors doubled: 59.1 degrees, but the fine signal
+  loop fell to 54.0.
+* The slow pair's tail at a quarter (L 2) with the pair at W 5: 60.5 degrees, but startup 9.39 us
+  at ss_cold (startup bench).
+* The slow pair at W 5, L 1 or W 10, L 0.5 with the trims below: 59.1 and 58.4 degrees, but the
+  slow tail fell 23 and 12 mV into triode at ss_cold, 1.08 V (saturation bench).
+* Trim sources at four times the width over four times the resistance: 58.7 degrees, and the fine
+  signal loop 54.9 from their drain capacitance on fp and fn.
+
+Change (attempt 1 of 3, which meets the row): the trim sources at twice the width (64 um) over
+twice the source resistance (about 20k), which halves the slow path's gain and keeps its current
+range and the tail's slew; the slow pair at W 20, L 0.5, half its gate area on scm at the same
+W/L, so the tail keeps its VDS; the sense resistors at about 70k a side, which moves the sense
+network's pole and zero above the crossing. The scratch runs gave 56.4 degrees without the
+sense resistor change and 58.1 with it.
+
+The clean-clone `.ci/run` of 185386b passed (rc 0) in 29 min 18 s wall and 194 CPU-minutes on 8
+cores (spec check 1396 s, the IP's faults 296 s): `signoff run signoff/atrpga.toml` ended SIGNOFF
+OPEN with noise and noise_stage2 failing, both pending, and signoff/atrpga_core.toml SIGNOFF PASS.
+In that run (OTA_c and bank_c extracted, OTA_f schematic) phase_margin is 63.1 degrees at ss_cold
+(57.6 before) and 60.8 at ff_cold, the least; startup 6.19 us at ss_cold (5.77 before), from the
+slower settling of the slow CM path; the least saturation margin 6.5 mV, the slow path's tail
+xmct at ss_cold and 1.08 V (13.7 mV before); noise 38.97 nV/rtHz at ff_hot (38.98 before);
+supply_current 3.182 mA; bw_min 11.79 MHz at ss_hot, bw_ratio 1.285 at ff_hot; hd3 -64.4 dBc at
+ss_cold (-65.5 before); hd3_low_100k -53.2 dBc at ff_hot and hd3_low_1m -56.7 at ss_hot.
+
+`make crossings` on 185386b (gain, bw, settle, startup and pm at the five crossings, OTA_c and
+bank_c extracted) met 69 of 70 rows. At x_ss_rc_low phase_margin is 55.5 degrees, the fine
+signal loop at code 2 (55.4 on 87bfdc6); the fine output CM loop keeps 58.1 and the coarse
+input CM loop 56.7. bw_min is 10.55 MHz at x_ff_rc_high. The one miss is still bw_min at
+x_ff_rc_high_low, 8.30 MHz, on the pending list.

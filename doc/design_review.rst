@@ -7,7 +7,7 @@ reading of the plan later added case S1, and a reading of the first cut (netlist
 measurement code and notes, with a device-level noise check of the sinks) added R9 to R15. A
 reading of the design with every corner closed and the coarse core drawn (netlists, benches,
 measurement code, notes and the logs of a whole clean-clone sign-off run, with three decks of
-its own for R17) added R16 to R20, and a run of the bw bench at the corner crossings added R21.
+its own for R17) added R16 to R20, and runs of the bw and pm benches at the corner crossings added R21 and R22.
 Each finding below is a failing case that the plan
 was changed for, with the bench or run of this project that covers it. A bench named here
 runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
@@ -211,3 +211,9 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
      - fails bw_min
      - Cascodes and loads 6 Iu, tail 28 units, 32.4k X1 shunt.
      - make crossings, bw bench
+   * - R22
+     - At ss, 1.08 V, 0 C, low passives, the fine output CM loop kept 50.3 degrees; the slow CM
+       path and scm's capacitance lagged at its crossing.
+     - fails phase_margin
+     - Slow-path gain and slow-pair gate halved; sense resistors 70k.
+     - make crossings, pm bench
