@@ -2015,6 +2015,13 @@ Changes:
 * A 24-unit (32.4k) differential shunt from x1p to x1n in the coarse network, which lowers beta
   most at the high codes and brings codes 9 to 11 down toward codes 0 to 2 at the fast corners.
 
+The tail change left OTA_c's input common-mode replica (1 Iu on 68.75 um) at 1.14 times the pair's
+current density, so X1's common mode sits a few mV above VDD/10 (an estimate; the source's DC
+current fell from 0.356 to 0.349 mA at tt, idd bench). Every row holds with it, and the replica
+was not redrawn. The model's step-error records (run of 185386b) put the finite loop gain's share at 0.027 to
+0.050 dB (0.011 to 0.022 before), from the lower coarse loop gain; its worst step, mean plus 3
+sigma, is 0.101 dB at ff_hot (0.075 before).
+
 OTA_c is redrawn (DRC 0, LVS match). The clean-clone `.ci/run` of 87bfdc6 passed (rc 0) in 34 min
 56 s wall and 192 CPU-minutes, with scratch simulations sharing the 8 cores for most of it (spec
 check 1733 s, the IP's faults 309 s); `signoff run signoff/atrpga.toml` ended SIGNOFF OPEN with
