@@ -2001,7 +2001,7 @@ Bandwidth at fast devices against high passives
 high) bw_min was 8.98 MHz at code 14, under the 10 MHz row, with OTA_c and bank_c extracted.
 Cause: at fast devices and 70 C OTA_c's input pair has VDS 0.14 V and gm/gds about 5, so at the
 folding node its own conductance took about half the signal current from the 4 Iu cascode
-(gm 0.64 mS against the pair's 0.50 mS); the bias currents and the MIM capacitors at their high
+(the cascode's gm 0.64 mS against the pair's gds of 0.50 mS); the bias currents and the MIM capacitors at their high
 corners add to it. At ss, 1.08 V, 70 C the same split is about 0.68.
 
 Changes:
@@ -2079,7 +2079,7 @@ Change (attempt 1 of 3, which meets the row): the trim sources at twice the widt
 twice the source resistance (about 20k), which halves the slow path's gain and keeps its current
 range and the tail's slew; the slow pair at W 20, L 0.5, half its gate area on scm at the same
 W/L, so the tail keeps its VDS; the sense resistors at about 70k a side, which moves the sense
-network's pole and zero above the crossing. The scratch runs gave 56.4 degrees without the
+network's pole and zero above the crossing (an estimate). The scratch runs gave 56.4 degrees without the
 sense resistor change and 58.1 with it.
 
 The clean-clone `.ci/run` of 185386b passed (rc 0) in 29 min 18 s wall and 194 CPU-minutes on 8
