@@ -134,8 +134,8 @@ c = 4 beta pole at 24 to 30 MHz) are in the design notes, "Model of the bandwidt
 records".
 
 Outside CI, ``make crossings`` runs the gain, bw, settle, startup and pm benches at five corner
-crossings that the sign-off corners do not pair (crossings/atrpga_crossings.toml). On 185386b it
-met 69 of 70 rows: phase_margin is 55.5 degrees at slow devices, 1.08 V, 0 C against low
+crossings that the sign-off corners do not pair (crossings/atrpga_crossings.toml). On 185386b, with
+OTA_c and bank_c extracted, it met 69 of 70 rows: phase_margin is 55.5 degrees at slow devices, 1.08 V, 0 C against low
 passives (the fine output common-mode loop 58.1), and bw_min 10.55 MHz at fast devices, 1.32 V,
 70 C against high passives. The one miss, bw_min at 1.08 V there, is under Open rows.
 
@@ -249,6 +249,6 @@ These items are on the pending list (``signoff/pending``) and are not met:
   -21.1 to -39.7 dBc at code 0 against the hd3_low bench's -53.2 to -68.7 at 100 kHz, so use the
   hd3 rows, not the model, for distortion.
 * bw_min at the corner crossing of fast devices, 1.08 V and 70 C against high passives
-  (``make crossings``, outside CI): 8.30 MHz against 10, not yet mended.
+  (``make crossings`` on 185386b, outside CI, extracted): 8.30 MHz against 10, not yet mended.
 
 .. include:: noise_floor.rst
