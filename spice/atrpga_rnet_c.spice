@@ -394,11 +394,13 @@ xmd4p_6 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1
 xmd4p_7 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmd4p_8 rd4p_ground ena vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Differential shunt, 32.4k (24 units) from x1p to x1n. It carries no DC current. It lowers beta
-* most where the feedback conductance is least, so it slows codes 9 to 14 against codes 0 to 2:
-* at fast devices the bandwidth is highest at codes 9 to 11 and lowest at codes 0 to 2, where
-* OTA_c drives about 0.6k (bw_ratio). At +16 dB it adds about 4.4 nV/rtHz, input-referred, in
-* power sum with the X1 sinks' 32 (noise bench, ff_hot).
+* Differential shunt, 32.4k (24 units) from x1p to x1n, switched in by tc0 at codes 0 to 11 and
+* open at codes 12 to 14. It carries no DC current, so switching it moves no operating point. It
+* lowers beta most where the feedback conductance is least, so it slows codes 9 to 11 against
+* codes 0 to 2 at fast devices, where the bandwidth is highest at codes 9 to 11 and lowest at
+* codes 0 to 2 (OTA_c drives about 0.6k there). Open at codes 12 to 14, it adds none of its
+* thermal noise at +16 dB (about 4 nV/rtHz input-referred, in power sum with the X1 sinks' 32)
+* and leaves those codes their beta; at fast devices they are not the fastest codes.
 xrdx_1 x1p rdx_1 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_2 rdx_1 rdx_2 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_3 rdx_2 rdx_3 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
@@ -411,7 +413,9 @@ xrdx_9 rdx_8 rdx_9 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_10 rdx_9 rdx_10 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_11 rdx_10 rdx_11 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_12 rdx_11 rdx_12 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
-xrdx_13 rdx_12 rdx_13 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
+* 1 switch unit (359 Ohm, 1.1% of the shunt) at its middle, where the channel sits at X's common mode
+xmdx_1 rdx_12 tc0 rdx_12s vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdx_13 rdx_12s rdx_13 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_14 rdx_13 rdx_14 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_15 rdx_14 rdx_15 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
 xrdx_16 rdx_15 rdx_16 vss sky130_fd_pr__res_high_po w=2.85 l=10.595
