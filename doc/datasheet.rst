@@ -4,7 +4,8 @@ atrpga datasheet
 atrpga is a fully differential programmable-gain amplifier for the I channel of a low-power
 receive baseband, on SKY130 with 1.8 V devices. It runs from one 1.08 to 1.32 V supply over
 0 to 70 C and gives -12 to +16 dB in 2 dB steps, with a -3 dB bandwidth of 10 MHz or more at
-every code. It drives the 1 pF capacitor DAC of a following SAR converter directly.
+every code, except with fast devices at 1.08 V and 70 C against high-corner resistors and
+capacitors, where it falls to 8.8 MHz (Open rows). It drives the 1 pF capacitor DAC of a following SAR converter directly.
 
 Two switched-current-resistor (SCR) stages are placed in cascade, after the SCR
 programmable-gain amplifier of Mak, U and Martins, "Experimental 1-V flexible-IF CMOS
@@ -134,10 +135,10 @@ c = 4 beta pole at 24 to 30 MHz) are in the design notes, "Model of the bandwidt
 records".
 
 Outside CI, ``make crossings`` runs the gain, bw, settle, startup and pm benches at five corner
-crossings that the sign-off corners do not pair (crossings/atrpga_crossings.toml). On 185386b, with
+crossings that the sign-off corners do not pair (crossings/atrpga_crossings.toml). On d926a3e, with
 OTA_c and bank_c extracted, it met 69 of 70 rows: phase_margin is 55.5 degrees at slow devices, 1.08 V, 0 C against low
-passives (the fine output common-mode loop 58.1), and bw_min 10.55 MHz at fast devices, 1.32 V,
-70 C against high passives. The one miss, bw_min at 1.08 V there, is under Open rows.
+passives (the fine signal loop; the fine output common-mode loop 58.0), and bw_min 11.14 MHz at fast devices, 1.32 V,
+70 C against high passives. The one miss, bw_min at 1.08 V there (8.83 MHz), is under Open rows.
 
 Error budget
 ------------
@@ -249,6 +250,10 @@ These items are on the pending list (``signoff/pending``) and are not met:
   -21.1 to -39.7 dBc at code 0 against the hd3_low bench's -53.2 to -68.7 at 100 kHz, so use the
   hd3 rows, not the model, for distortion.
 * bw_min at the corner crossing of fast devices, 1.08 V and 70 C against high passives
-  (``make crossings`` on 185386b, outside CI, extracted): 8.30 MHz against 10, not yet mended.
+  (``make crossings`` on d926a3e, outside CI, extracted): 8.83 MHz at code 14 against 10, and 11
+  of the 15 codes under 10 MHz. Three recorded attempts reached 10 MHz there only by taking the
+  phase margin at slow devices, 1.08 V, 0 C against low passives under 55 degrees or bw_ratio at
+  ff_hot over 1.35 (design notes, "Bandwidth at fast devices, 1.08 V, 70 C against high
+  passives").
 
 .. include:: noise_floor.rst

@@ -7,7 +7,8 @@ reading of the plan later added case S1, and a reading of the first cut (netlist
 measurement code and notes, with a device-level noise check of the sinks) added R9 to R15. A
 reading of the design with every corner closed and the coarse core drawn (netlists, benches,
 measurement code, notes and the logs of a whole clean-clone sign-off run, with three decks of
-its own for R17) added R16 to R20, and runs of the bw and pm benches at the corner crossings added R21 and R22.
+its own for R17) added R16 to R20, runs of the bw and pm benches at the corner crossings added R21 and R22, and noise and bw
+runs after those changes added R23 and R24.
 Each finding below is a failing case that the plan
 was changed for, with the bench or run of this project that covers it. A bench named here
 runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
@@ -217,3 +218,13 @@ runs at every corner of ``signoff/atrpga.toml`` unless the row says otherwise.
      - fails phase_margin
      - Slow-path gain and slow-pair gate halved; sense resistors 70k.
      - make crossings, pm bench
+   * - R23
+     - The X1 shunt's thermal noise took the noise row at ss_hot to 35.2 nV/rtHz.
+     - fails noise
+     - Shunt opened by tc0 at codes 12 to 14.
+     - noise and bw benches
+   * - R24
+     - At ff, 1.08 V, 70 C, high passives, bw_min 8.3 MHz; lifting it cost margin at ss, 0 C, low passives.
+     - fails bw_min
+     - Three attempts recorded; pending.
+     - make crossings, bw and pm benches

@@ -43,11 +43,12 @@ common-mode tail at ss_cold, 1.08 V), and HD3 at code 0 with 0.4 Vppd out, met a
 with class-AB output stages in both op-amps (worst -53.2 dBc at 100 kHz, ff_hot, and -56.7 dBc at
 1 MHz, ss_hot).
 noise_stage2 is open, and the model's HD3 does not agree with the transistors.
-`make crossings` on 185386b (outside CI, OTA_c and bank_c extracted) meets 69 of its 70 rows at the
+`make crossings` on d926a3e (outside CI, OTA_c and bank_c extracted) meets 69 of its 70 rows at the
 five corner crossings, with
 phase_margin 55.5 degrees at slow devices, 1.08 V, 0 C against low passives (the fine signal loop;
-the fine output common-mode loop keeps 58.1) and bw_min 10.55 MHz at fast devices, 1.32 V, 70 C
-against high passives; at 1.08 V there bw_min is 8.30 MHz, which is on the pending list.
+the fine output common-mode loop keeps 58.0) and bw_min 11.14 MHz at fast devices, 1.32 V, 70 C
+against high passives; at 1.08 V there bw_min is 8.83 MHz, which is on the pending list after
+three recorded attempts.
 `signoff/pending` gives each figure and its cause. The model's -3 dB bandwidth agrees with the
 transistors within 4.4 % at every code and corner (model_bw), the
 control logic passes its Icarus bench and reset test, and the stock OpenROAD flow routes it with
