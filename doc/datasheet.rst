@@ -53,7 +53,7 @@ Block diagram
      - leakage only
 
 The block currents are the idd bench's shares at tt, code 12, in the clean-clone run of
-185386b (extracted). The total is 3.182 mA at code 12, the largest over the codes.
+036df3d (extracted). The total is 3.182 mA at code 12, the largest over the codes.
 
 Pins
 ----
@@ -100,7 +100,7 @@ Operating conditions
    * - load
      - 1 pF per side
    * - DC current drawn from the source's common mode
-     - 0.349 mA at tt, 0.3491 to 0.3492 mA over the codes (idd bench, run of 185386b). The input resistors carry the
+     - 0.349 mA at tt, 0.3491 to 0.3492 mA over the codes (idd bench, run of 036df3d). The input resistors carry the
        current from VDD/2 down to the virtual grounds at VDD/10, so the driver of inp and inn
        must source it.
    * - supply current with EN low
@@ -189,7 +189,7 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
      - 0.0010
      - 0.050
      - 0.011
-     - 0.098
+     - 0.099
    * - ff_cold
      - 0.036
      - 0.0015
@@ -205,7 +205,7 @@ The step error of each 2 dB step is held to 0.25 dB. Three causes share it, and 
 
 The shares are worst steps taken one cause at a time, so they do not add exactly to the last
 column, which draws the resistors with the model's loop gain in place. The model's figures
-come from the block runs of the model bench in the clean-clone run of 185386b (``python3 -m
+come from the block runs of the model bench in the clean-clone run of 036df3d (``python3 -m
 atrpga.records`` on those runs, as ``make records`` does on runs of its own), the circuit of
 every other figure here, and so does the noise floor below. The transistors' own step error is the step_error row
 above (gain bench, extracted).
@@ -241,12 +241,12 @@ Open rows
 
 These items are on the pending list (``signoff/pending``) and are not met:
 
-* noise. 39.0 nV/rtHz at ff_hot against 35 (34.4 at tt). Three recorded attempts did not reach
+* noise. 38.4 nV/rtHz at ff_hot against 35, the one corner that misses (33.9 at tt). Three recorded attempts did not reach
   it (design notes, "Noise, attempt 3 of 3"). The op-amps and stage 2 hold several times their
   share, and the floor of every contributor is given below.
 * noise_stage2, the project's own share of the noise for stage 2. 12.6 nV/rtHz at tt and 15.3
   at ff_hot against 8.
-* The model's HD3. It reads -66.7 dBc at ss_hot, code 14, against the hd3 bench's -64.6, and
+* The model's HD3. It reads -59.7 dBc at ss_hot, code 14, against the hd3 bench's -64.5, and
   -21.1 to -39.7 dBc at code 0 against the hd3_low bench's -53.2 to -68.7 at 100 kHz, so use the
   hd3 rows, not the model, for distortion.
 * bw_min at the corner crossing of fast devices, 1.08 V and 70 C against high passives

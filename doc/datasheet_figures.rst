@@ -1,6 +1,6 @@
 .. Written by atrpga/datasheet.py from the sign-off's values; do not edit.
 
-Figures of the clean-clone .ci/run of 185386b.
+Figures of the clean-clone .ci/run of 036df3d.
 
 ``signoff/atrpga.toml``
 
@@ -16,14 +16,14 @@ Figures of the clean-clone .ci/run of 185386b.
      - status
    * - function_typical
      - at most 0.5 dB
-     - 0.311
-     - 0.311 at tt
+     - 0.317
+     - 0.317 at tt
      - extracted
      - met
    * - function
      - at most 2 dB
-     - 0.311
-     - 1.86 at ss_hot
+     - 0.317
+     - 1.87 at ss_hot
      - extracted
      - met
    * - step_error
@@ -34,8 +34,8 @@ Figures of the clean-clone .ci/run of 185386b.
      - met
    * - settle_time
      - at most 1 us
-     - 0.0958
-     - 0.162 at ss_hot (vdd=1.08)
+     - 0.0934
+     - 0.159 at ss_hot (vdd=1.08)
      - extracted
      - met
    * - settle_cm
@@ -52,8 +52,8 @@ Figures of the clean-clone .ci/run of 185386b.
      - met
    * - noise
      - at most 35 nV/rtHz
-     - 34.4
-     - 39 at ff_hot
+     - 33.9
+     - 38.4 at ff_hot
      - extracted
      - pending
    * - supply_current
@@ -65,13 +65,13 @@ Figures of the clean-clone .ci/run of 185386b.
    * - bw_min
      - at least 10 MHz
      - 20.8
-     - 11.8 at ss_hot
+     - 12.6 at ss_hot
      - extracted
      - met
    * - bw_ratio
      - at most 1.35
      - 1.24
-     - 1.28 at ff_hot
+     - 1.29 at ff_hot
      - extracted
      - met
    * - phase_margin
@@ -89,7 +89,7 @@ Figures of the clean-clone .ci/run of 185386b.
    * - model_bw
      - at most 10 %
      - 3.22
-     - 4.31 at ss_hot
+     - 4.29 at ss_hot
      - model against extracted
      - met
    * - logic_bench
@@ -130,8 +130,8 @@ Figures of the clean-clone .ci/run of 185386b.
      - stretch, met
    * - settle_time_fast
      - at most 0.2 us
-     - 0.0958
-     - 0.162 at ss_hot (vdd=1.08)
+     - 0.0934
+     - 0.159 at ss_hot (vdd=1.08)
      - extracted
      - stretch, met
    * - noise_stage2
@@ -190,13 +190,13 @@ Figures of the clean-clone .ci/run of 185386b.
      - met
    * - function_low_vdd
      - at most 2 dB
-     - 0.519
+     - 0.526
      - 1.18 at ff_hot (vdd=1.08)
      - extracted
      - met
    * - step_error_low_vdd
      - at most 0.25 dB
-     - 0.0698
+     - 0.0699
      - 0.139 at ff_hot (vdd=1.08)
      - extracted
      - met
@@ -221,7 +221,7 @@ Figures of the clean-clone .ci/run of 185386b.
      - met
    * - ota_c_loop_gain
      - at least 60 V/V
-     - 197
-     - 103 at ff_hot
+     - 217
+     - 115 at ff_hot
      - extracted
      - met

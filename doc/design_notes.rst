@@ -2103,16 +2103,15 @@ Noise at ss_hot from the X1 shunt
 
 The 32.4k differential shunt across x1p and x1n ("Bandwidth at fast devices against high
 passives") was on at every code. At +16 dB its thermal noise adds about 4 nV/rtHz,
-input-referred, in power sum with the rest, and the noise row at ss_hot went from 34.99 (before
-that change) to 35.22 nV/rtHz, over the 35 of the row; the same circuit with the shunt's 24
-resistors taken out gave 34.66 (noise bench, OTA_c and bank_c extracted). The shunt is there for
-bw_ratio at the fast corners, where codes 9 to 11 are the fastest and codes 0 to 2 the slowest;
-codes 12 to 14 are not the fastest at any corner (bw bench, every corner).
+input-referred, in power sum with the rest, and the noise row at ss_hot read 35.22 nV/rtHz in
+the clean-clone run of 185386b, over the 35 of the row. The shunt is there for bw_ratio at the
+fast corners, where codes 9 to 11 are the fastest and codes 0 to 2 the slowest.
 
 Change: one switch unit of the coarse network at the shunt's middle, where its channel sits at
 X1's common mode, gated by tc0, so the shunt is in at codes 0 to 11 and open at codes 12 to 14.
-The shunt carries no DC current, so the switch moves no operating point at a code change. This
-is attempt 1 of 3 at the row at ss_hot, and it meets it.
+The shunt carries no DC current, so the switch moves no operating point at a code change. With
+the shunt open there, codes 12 to 14 are not the fastest codes at any of the five corners (bw
+bench below). This is attempt 1 of 3 at the row at ss_hot, and it meets it.
 
 `signoff sim signoff/atrpga.toml noise` and `bw` at each corner on d926a3e (OTA_c and bank_c
 extracted): noise 33.92 nV/rtHz at tt, 30.83 at ss_cold, 34.65 at ss_hot, 34.28 at ff_cold and
@@ -2120,8 +2119,17 @@ extracted): noise 33.92 nV/rtHz at tt, 30.83 at ss_cold, 34.65 at ss_hot, 34.28 
 at ff_cold and 1.285 at ff_hot, where codes 12 to 14 now give 26.3 MHz against 27.6 at code 10;
 bw_min 12.60 MHz at ss_hot (11.79 before, then at code 14). Scratch runs of the pm deck at code
 12 with the changed network: coarse signal loop 63.9 degrees at ff_cold and 61.2 at ss, 1.08 V,
-0 C with low passives (65.4 before); the input CM loops are unchanged. The figures of the
-clean-clone run are in the datasheet's tables.
+0 C with low passives (65.4 there before); the coarse input CM loop keeps 56.7 there.
+
+The clean-clone `.ci/run` of 036df3d passed (rc 0) in 52 min 0 s wall and 350 CPU-minutes on 8
+cores (spec check 2535 s, the IP's faults 502 s; the same benches took 1396 and 296 s in the run
+of 185386b, and why this run was slower was not looked into). `signoff run signoff/atrpga.toml`
+ended SIGNOFF OPEN with noise (38.41 nV/rtHz at ff_hot, the one corner over 35; 34.65 at ss_hot)
+and noise_stage2 failing, both pending, and signoff/atrpga_core.toml SIGNOFF PASS. In that run
+bw_min is 12.60 MHz at ss_hot, bw_ratio 1.285 at ff_hot, phase_margin 60.8 degrees at ff_cold,
+supply_current 3.182 mA at tt and the least saturation margin 6.5 mV, as before. The model's HD3
+at code 14 and 0.4 Vppd reads -59.7 dBc at ss_hot against the hd3 bench's -64.5 (-66.7 against
+-64.6 with the shunt in at code 14), a listed miss (model_hd3).
 
 Bandwidth at fast devices, 1.08 V, 70 C against high passives
 --------------------------------------------------------------
@@ -2135,8 +2143,8 @@ Cause, from operating points at code 14 (scratch deck from the bw bench's netlis
 bench at the crossing:
 
 * The pairs' VDS: OTA_c's pair has 0.156 V against 0.339 at ss_hot, and its 212-finger part
-  on each side 0.277 mS of gds against 0.121; OTA_f's pair 0.189 against 0.350 V, 0.092 against 0.052
-  mS. Its conductance at the folding node takes signal current from the cascodes. OTA_c's
+  on each side 0.277 mS of gds against 0.121; OTA_f's pair 0.189 against 0.350 V, 0.092
+  against 0.052 mS. Its conductance at the folding node takes signal current from the cascodes. OTA_c's
   folding level is 31 mV higher than at ss_hot (0.293 against 0.262 V): the sink replica xm3r,
   at 1.5 times the diode's width per current, is not deep in its linear region, and its drain
   rises 16 mV at fast devices while the sinks' VDSAT does not (0.192 against 0.194 V).
@@ -2150,8 +2158,8 @@ bench at the crossing:
   (pm bench). At x_ss_rc_low (ss, 1.08 V, 0 C, low passives) the fine loop crosses at 22.6 MHz
   with 55.5 degrees at code 2. The crossing spans 2.35 times between the two: the bias currents
   follow VDD/10 over a res_high_po unit (OTA_c's folding sinks carry 1.31 times as much at
-  x_ss_rc_low as here), gm/ID in weak inversion falls as 1/T (1.26 from 0 to 70 C), the MIM capacitors
-  move with their corner, and the fast devices' losses above add.
+  x_ss_rc_low as here), gm/ID in weak inversion falls as 1/T (1.26 from 0 to 70 C), the MIM
+  capacitors move with their corner, and the fast devices' losses above add.
 
 Attempts, each in scratch runs of the bw deck at the crossing (AC at chosen codes, within 0.2 %
 of the bw bench) and of the pm deck at single codes, OTA_c extracted, on the circuit of aedd708:
@@ -2160,17 +2168,19 @@ of the bw bench) and of the pm deck at single codes, OTA_c extracted, on the cir
   gave 10.36 to 12.81 MHz at codes 0, 2, 6, 12 and 14. Their larger gate and source capacitance
   cost phase: at x_ss_rc_low the fine signal loop kept 54.9 and 53.3 degrees at codes 0 and 1
   and the coarse input CM loop 52.4 at code 12 (56.7 before); at ff_cold the coarse signal loop
-  57.1 at code 6 (61.9). L 1 gave 11.3 to 14.2 MHz and 50.9 to 54.6 degrees at those loops. Not kept.
+  57.1 at code 6 (61.9). L 1 gave 11.3 to 14.2 MHz and 50.9 to 54.6 degrees at those loops.
+  Not kept.
 * Attempt 2 of 3, at the fast devices' losses: no shunt; OTA_c's sink replica at four times its
   width with xrm at 27.2 um (folding level 8 mV lower at the crossing, unchanged at ss_hot);
   OTA_f's level resistor at 36.9 um (15 mV lower); the input-CM replicas narrower (OTA_f's at
   45.8 um, OTA_c's at 12 of its 13 fingers), which put X2 8 mV and X1 11 mV above vcmi at the
-  crossing (15.5 and 19 at x_ss_rc_low). bw_min 10.17 MHz at code 14 (codes 0 to 2 and 9 to 14 run), but bw_ratio 1.369 at
-  ff_hot, and at x_ss_rc_low the fine signal loop kept 54.7 degrees at code 2 and the coarse input CM loop 55.4 at code 12; the coarse
-  signal loop 58.3 at ff_cold, code 8. Not kept.
+  crossing (15.5 and 19 at x_ss_rc_low). bw_min 10.17 MHz at code 14 (codes 0 to 2 and 9 to 14
+  run), but bw_ratio 1.369 at ff_hot, and at x_ss_rc_low the fine signal loop kept 54.7 degrees
+  at code 2 and the coarse input CM loop 55.4 at code 12; the coarse signal loop 58.3 at
+  ff_cold, code 8. Not kept.
 * Attempt 3 of 3, the fine loop's compensation. OTA_f's Miller capacitors at 21 um with its
-  zero resistors at 8 um, and no shunt, gave 9.60 to 10.31 MHz with 51.7 degrees at x_ss_rc_low, code 2;
-  Cfb2 doubled with the Miller capacitors at 21 or 20 um gave 9.77 to 10.84 MHz at codes 0 and
+  zero resistors at 8 um, and no shunt, gave 9.60 to 10.31 MHz with 51.7 degrees at
+  x_ss_rc_low, code 2; Cfb2 doubled with the Miller capacitors at 21 or 20 um gave 9.77 to 10.84 MHz at codes 0 and
   2 with 52.7 and 50.9 degrees. The zero resistors at 8 um or Cfb2 doubled alone gave 58.8 and
   59.2 degrees there, but 8.9 MHz at code 0. Not kept.
 

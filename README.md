@@ -26,17 +26,17 @@ for IEEE 802.11a/b/g WLAN receivers" (IET Circuits, Devices and Systems, 2007), 
 run that made it and whether it comes from the model, the extracted core or the logic's own
 benches, with the error budget, the noise floor of every contributor and the main curves. Its
 figure tables are written by `atrpga/datasheet.py` from the sign-off values of the clean-clone
-`.ci/run` of commit 185386b, which passed (rc 0) in 29 min 18 s wall and 194 CPU-minutes (user plus
-system) on this machine's 8 cores, with the spec check at 1396 s and the three planted faults of
-the IP at 296 s. In that run `signoff run
+`.ci/run` of commit 036df3d, which passed (rc 0) in 52 min 0 s wall and 350 CPU-minutes (user plus
+system) on this machine's 8 cores, with the spec check at 2535 s and the three planted faults of
+the IP at 502 s. In that run `signoff run
 signoff/atrpga.toml` ended SIGNOFF OPEN, noise and noise_stage2 failing and both on the pending
 list, and `signoff run signoff/atrpga_core.toml` ended SIGNOFF PASS (zero DRC errors in the
 KLayout and Magic decks for the drawn bank and OTA_c, an LVS match for both, the planted layout
 fault caught).
 
-Every binding row of the specification is met at every corner but noise (39.0 nV/rtHz at ff_hot
-against 35, 34.4 at tt). The project's own rows add function and step error at 1.08 V at every
-corner (worst 1.86 dB at ss_hot and 0.139 dB at ff_hot, the ss corners running at 1.08 V in
+Every binding row of the specification is met at every corner but noise (38.4 nV/rtHz at ff_hot
+against 35, 33.9 at tt). The project's own rows add function and step error at 1.08 V at every
+corner (worst 1.87 dB at ss_hot and 0.139 dB at ff_hot, the ss corners running at 1.08 V in
 the function and step error rows' own runs), VDS - VDSAT of every transistor meant to be saturated at
 codes 0 and 14 and at 1.08, 1.2 and 1.32 V at every corner (least margin 6.5 mV, OTA_f's slow
 common-mode tail at ss_cold, 1.08 V), and HD3 at code 0 with 0.4 Vppd out, met at every corner
@@ -50,7 +50,7 @@ the fine output common-mode loop keeps 58.0) and bw_min 11.14 MHz at fast device
 against high passives; at 1.08 V there bw_min is 8.83 MHz, which is on the pending list after
 three recorded attempts.
 `signoff/pending` gives each figure and its cause. The model's -3 dB bandwidth agrees with the
-transistors within 4.4 % at every code and corner (model_bw), the
+transistors within 4.3 % at every code and corner (model_bw), the
 control logic passes its Icarus bench and reset test, and the stock OpenROAD flow routes it with
 no violation and positive slack at the slow and fast Liberty corners.
 
