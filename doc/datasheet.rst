@@ -5,7 +5,8 @@ atrpga is a fully differential programmable-gain amplifier for the I channel of 
 receive baseband, on SKY130 with 1.8 V devices. It runs from one 1.08 to 1.32 V supply over
 0 to 70 C and gives -12 to +16 dB in 2 dB steps, with a -3 dB bandwidth of 10 MHz or more at
 every code, except with fast devices at 1.08 V and 70 C against high-corner resistors and
-capacitors, where it falls to 8.8 MHz (Open rows). It drives the 1 pF capacitor DAC of a following SAR converter directly.
+capacitors, where it falls to 8.8 MHz (``make crossings`` on d926a3e, extracted; Open rows). It
+drives the 1 pF capacitor DAC of a following SAR converter directly.
 
 Two switched-current-resistor (SCR) stages are placed in cascade, after the SCR
 programmable-gain amplifier of Mak, U and Martins, "Experimental 1-V flexible-IF CMOS
